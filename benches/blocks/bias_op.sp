@@ -1,0 +1,41 @@
+op-amp bias and headroom at its operating point
+.option method=gear reltol=1e-4
+.include benches/include/bench_sources.sp
+xsrc vdd vref vcm vrst_hi vrst_lo ibias bench_sources
+
+* dc loop through a large inductor holds the output at 0.32 V, open at ac
+lfix out fixture 1g
+vshift fixture inn dc 0.02
+cin inn 0 0.7p
+vac inp vcm dc 0 ac 1
+xamp inp inn out ibias vdd 0 opamp
+cload out 0 0.45p
+
+.control
+op
+let tail_margin_mv = 1000*(@n.xamp.xm5a.nsg13_lv_pmos[vds] - @n.xamp.xm5a.nsg13_lv_pmos[vdss])
+let load_margin_mv = 1000*(@n.xamp.xm7a.nsg13_lv_pmos[vds] - @n.xamp.xm7a.nsg13_lv_pmos[vdss])
+let replica_source_margin_mv = 1000*(@n.xamp.xm11.nsg13_lv_pmos[vds] - @n.xamp.xm11.nsg13_lv_pmos[vdss])
+let replica_headroom_mv = 1000*(v(vdd) - v(xamp.vrc))
+let second_stage_margin_mv = 1000*(v(out) - @n.xamp.xm6.nsg13_lv_nmos[vdss])
+let rc_kohm = 1e-3/@n.xamp.xrc.nsg13_lv_nmos[gds]
+let gm1_us = 1e6*@n.xamp.xm2.nsg13_lv_pmos[gm]
+let gm6_us = 1e6*@n.xamp.xm6.nsg13_lv_nmos[gm]
+let rc_gm6 = rc_kohm*gm6_us*1e-3
+let supply_ua = -1e6*i(v.xsrc.vsupply)
+echo "tail_margin_mv = $&tail_margin_mv"
+echo "load_margin_mv = $&load_margin_mv"
+echo "replica_source_margin_mv = $&replica_source_margin_mv"
+echo "replica_headroom_mv = $&replica_headroom_mv"
+echo "second_stage_margin_mv = $&second_stage_margin_mv"
+echo "rc_kohm = $&rc_kohm"
+echo "gm1_us = $&gm1_us"
+echo "gm6_us = $&gm6_us"
+echo "rc_gm6 = $&rc_gm6"
+echo "supply_ua = $&supply_ua"
+
+ac dec 20 100 10g
+let gain_db = db(v(out))
+meas ac open_loop_gain_db find gain_db at=100
+.endc
+.end

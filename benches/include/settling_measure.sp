@@ -1,0 +1,22 @@
+.control
+save out
+tran 0.5n 340n
+meas tran start find v(out) at=29n
+meas tran final find v(out) at=335n
+let step_mv = (start - final)*1000
+let upper = final + 3m
+let lower = final - 3m
+let last_upper = 0
+let last_lower = 0
+meas tran last_upper when v(out)=upper cross=last
+meas tran last_lower when v(out)=lower cross=last
+let last = last_upper
+if last_lower gt last_upper
+  let last = last_lower
+end
+if last_upper gt 0
+  let settling_ns = (last - 30.1n)*1e9
+  echo "settling_ns = $&settling_ns"
+end
+echo "step_mv = $&step_mv"
+.endc

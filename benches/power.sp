@@ -1,0 +1,21 @@
+compute-mode power at 10 MS/s
+.option method=gear reltol=1e-4
+.include circuits/column.sp
+.include benches/include/bench_sources.sp
+.include benches/include/column_fixture.sp
+
+* every row counted in every period, the most charge drawn from vref
+vx x 0 pwl(0 0 12n 0 12.2n {vdd})
+vwl_all wl_all 0 pwl(0 0 2n 0 2.2n {vdd} 10n {vdd} 10.2n 0)
+vlow low 0 0
+vtrimhigh trimhigh 0 {vdd}
+vthlo vth_lo 0 0.5
+vthhi vth_hi 0 0.5
+vclk clk 0 pulse({vdd} 0 30n 0.2n 0.2n 69.8n 100n)
+
+xfixture clk x x x x x x x x x x x x x x x x
++ low low low low low low low low low low low low low low low low
++ low low low low low low trimhigh low low low wl_all low vth_lo vth_hi out decision vdd column_fixture
+
+.include benches/include/power_measure.sp
+.end

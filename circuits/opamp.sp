@@ -1,0 +1,43 @@
+.subckt opamp inp inn out ibias vdd vss
+
+* bias mirror
+* every pmos unit is 10u/1u at 10 uA, wide for a saturation voltage near 0.15 V
+xmb ibias ibias vdd vdd sg13_lv_pmos w=10u l=1u
+* two units for the 20 uA tail, 60 mV clear of triode at slow_cold 1.08 V
+xm5a tail ibias vdd vdd sg13_lv_pmos w=10u l=1u
+xm5b tail ibias vdd vdd sg13_lv_pmos w=10u l=1u
+
+* input pair
+* moderate inversion for gm near 130 uS, 1 um for a lower threshold and matching
+xm1 d1 inn tail vdd sg13_lv_pmos w=16u l=1u
+xm2 n1 inp tail vdd sg13_lv_pmos w=16u l=1u
+
+* mirror load
+* long channel for output resistance
+xm3 d1 d1 vss vss sg13_lv_nmos w=2u l=2u
+xm4 n1 d1 vss vss sg13_lv_nmos w=2u l=2u
+
+* second stage
+* gm6 near 700 uS at 50 uA keeps p2 well above every crossover
+xm6 out n1 vss vss sg13_lv_nmos w=20u l=1u
+* five units for 50 uA
+xm7a out ibias vdd vdd sg13_lv_pmos w=10u l=1u
+xm7b out ibias vdd vdd sg13_lv_pmos w=10u l=1u
+xm7c out ibias vdd vdd sg13_lv_pmos w=10u l=1u
+xm7d out ibias vdd vdd sg13_lv_pmos w=10u l=1u
+xm7e out ibias vdd vdd sg13_lv_pmos w=10u l=1u
+
+* miller compensation
+* 250 fF sets gm1/cc near 2 pi 80 MHz
+xcc out nc cap_cmim w=12.9u l=12.9u
+* triode lead resistor, about 10.8 kohm, gate from the replica
+xrc nc vrc n1 vss sg13_lv_nmos w=2.7u l=2u
+
+* replica bias for rc
+* one unit, 10 uA down the stack
+xm11 vrc ibias vdd vdd sg13_lv_pmos w=10u l=1u
+* at the length of rc, so its overdrive is the overdrive of rc
+xm9 vrc vrc nr vss sg13_lv_nmos w=4u l=2u
+* at the current density and length of m6, so nr sits at the gate voltage of m6
+xm10 nr nr vss vss sg13_lv_nmos w=4u l=1u
+.ends opamp

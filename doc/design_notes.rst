@@ -1,0 +1,49 @@
+Design notes
+============
+
+This file records the design changes made against the column plan and every design failure met while the first transistor cut was built, each with its cause and its fix. Figures are from the schematic, from the runs named beside them.
+
+Changes to the plan
+-------------------
+
+Test control drives the write enable
+   The plan let wl_all raise every word line with din forced high, but the write driver only drives the bit lines while we is high, and test_control had no output for it. With the four self-test pins alone the bit lines would float and sixteen cells would fight. test_control now has we_out = we or wl_all, next to din_out = din or wl_all, and the write driver takes both.
+
+Test control decodes the test pattern
+   The row drivers take one pattern bit each. test_control now decodes pattern[1:0] into pat_lo (rows 0 to 7, high for 01 and 10) and pat_hi (rows 8 to 15, high for 10 only), so the row drivers need no second pattern line.
+
+Integrator as one block with a split op-amp output
+   The op-amp, its three switches and Cf form the integrator block. Its op-amp output (amp_out) and the node that S_rst and S_cmp hang on (amp_load) are separate ports. The column joins them on one net, and the loop-gain benches put the two-sided break between them, so the benches measure the same netlist that the column uses.
+
+Compensation zero below the unity-gain frequency
+   The plan placed the lead zero at 1.2 times gm1/Cc. With the switch junctions and the 200 fF load the second pole sits lower than the plan's budget, and a zero at 1.2 times gm1/Cc (Rc of 3.7u/2u) gave 64.7 degrees in the compute phase and 52.6 degrees in reset at fast_hot. Rc of 2.7u/2u (about 10.8 kOhm) puts the zero near 0.8 times gm1/Cc and gives 68 to 69 degrees in the compute phase and 49 to 56 degrees in reset over the five corners (loopgain and loopgain_reset runs). Rc times gm6 is 7.25 to 7.8 over the corners (bias_op runs), so the replica holds the zero's place.
+
+Open-loop gain below the plan's budget
+   The plan asked for 66 dB at out = 0.32 V. The first cut gives 52 to 54 dB (bias_op runs), because the NMOS devices of this process have a low output resistance at these lengths: a second stage at 2 um length instead of 1 um lowered its output conductance by only a quarter and tripled its gate capacitance. The finite gain shows as a gain error and a temperature drift of the reset offset, and both are judged by the rows for linearity, offset and output error.
+
+Switch parameter names
+   The switch cell's NMOS length is the parameter lnmos, because ngspice reads ln as its logarithm function and stops on l={ln}.
+
+Design failures
+---------------
+
+Tail out of saturation at slow_cold
+   Cause: with 6u/1u pmos mirror units and a 8u/1u input pair the tail device had 4 mV less drain-source voltage than its saturation voltage at slow_cold, 1.08 V (bias_op). Fix: the pmos units were widened to 10u/1u and the input pair to 16u/1u, which gives 64 mV of margin at slow_cold.
+
+Weight cell leaking into a floating plate
+   Cause: a long nmos in the plate gate (1u/0.5u) leaks about 9 nA a micron with 0.6 V across it, which put 0.35 fC on the unit of a weight-zero row at fast_hot. Fix: the pmos (3u/0.2u) carries the 0.6 V level, and a short 0.3u nmos only pulls the plate back to ground, so a weight-zero row moves under 0.004 fC (column_slice).
+
+Charge injection of the switches with skewed phases
+   Cause: with on_b taken from one inverter and on from the next, on_b led by an inverter delay, and S_cmp injected 3.5 fC (8.8 mV on Cf). Fix: the phase generator makes every complement through an always-on transmission gate in place of an inverter, so both gates of a pair move together and the half-size dummies cancel the channel charge. The worst injection left is 0.9 fC at fast_hot (switch_charge).
+
+Slow reset recharge
+   Cause: vtrim sags to about 0.67 V when S_pre closes, so the tree's resistance limits the recharge, which took 19.7 ns at slow_cold. Fix: wider tree devices (20u to 56u at the five levels), S_pre at 16u and shorter rsil units; the recharge takes 17.0 ns at slow_cold (reset_recharge).
+
+Ladder tap resistance at fs_hot
+   Cause: 2u by 12u rsil units gave a 440 Ohm tap at fs_hot, where rsil is highest. Fix: 2u by 10.5u units give 391 Ohm. The ladder now draws 10 to 13 uA instead of 10 uA.
+
+Latch kickback turned into an offset
+   Cause: the threshold node and the column output recover from the same common-mode kick at different rates (2 kOhm and 200 fF against 1 kOhm and 10 fF), and the latch decides in about 200 ps, while the difference lasts. With 1 um inputs it decided wrongly at 5 mV and slow_cold. Fix: 0.3 um input devices cut the kick by four, and a 1 kOhm rsil with a 200 fF cap_cmim on the inn side matches the two inputs, so 1 mV decides correctly at slow_cold and fast_hot (latch).
+
+ngspice control language
+   Cause: in control blocks `>` and `<` redirect output, `!` starts a history substitution, a vector named time replaces the analysis scale, and an included control block has its variables substituted while it is read. Fix: comparisons use gt, lt and ne, sample times are held in sample_time, and the measurement blocks are kept free of these forms. signoff copies the includes into each deck, and the known-answer tests do the same.

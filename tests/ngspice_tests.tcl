@@ -1,0 +1,95 @@
+# known-answer decks for the measurements in the benches
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches trim.tcl]
+cd $root
+
+# deck, figure, expected value (or absent), tolerance
+set cases {
+    loop_margin_worst_first.sp phase_margin_deg 48.222 0.3
+    loop_margin_worst_first.sp crossover_mhz 17.889 0.2
+    loop_margin_worst_last.sp phase_margin_deg 65.965 0.3
+    loop_margin_worst_last.sp crossover_mhz 8.946 0.2
+    loop_margin_no_crossover.sp phase_margin_deg absent 0
+    settling_exponential.sp settling_ns 25.376 0.1
+    settling_exponential.sp step_mv 480 0.1
+    settling_ringing_upper_last.sp settling_ns 28.222 0.1
+    settling_ringing_lower_last.sp settling_ns 30.403 0.1
+    inl_bumps.sp inl_mv 2.0 0.01
+    inl_dip.sp inl_mv 3.0 0.01
+    inl_gain_error.sp inl_mv 0 0.01
+    inl_gain_error.sp full_scale_mv 470 0.01
+    column_measure_one_miss.sp worst_error_mv 4.0 0.01
+    column_measure_one_miss.sp wrong_decisions 1 0
+    column_measure_worst_first.sp worst_error_mv 6.0 0.01
+    column_measure_worst_first.sp wrong_decisions 0 0
+    random_measure_one_miss.sp worst_error_mv 2.5 0.01
+    random_measure_worst_first.sp worst_error_mv 2.5 0.01
+    power_measure_resistors.sp compute_power_mw 0.12625 0.0001
+    power_measure_resistors.sp supply_current_ua 100 0.01
+    settling_no_step.sp settling_ns absent 0
+    inl_dead_output.sp inl_mv absent 0
+    random_measure_dead_output.sp worst_error_mv absent 0
+}
+
+set work [file join $root build tests]
+file mkdir $work
+set init [file join $work init]
+file mkdir $init
+
+# signoff puts the bench includes into the deck, and ngspice reads variables of an included control block too early
+proc inline {path} {
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set result {}
+    foreach line $lines {
+        if {[regexp {^\.include\s+(benches/include/\S+)} $line -> included]} {
+            set channel [open $included r]
+            lappend result [string trimright [read $channel] \n]
+            close $channel
+        } else {
+            lappend result $line
+        }
+    }
+    return [join $result \n]
+}
+
+set passed 0
+set failed 0
+set figures_of [dict create]
+foreach {deck figure expected tolerance} $cases {
+    if {![dict exists $figures_of $deck]} {
+        set source [file join $root tests cases $deck]
+        set flat [file join $work $deck]
+        set channel [open $flat w]
+        puts $channel [inline $source]
+        close $channel
+        set log [file join $work [file rootname $deck].log]
+        if {[catch {exec env SPICE_USERINIT_DIR=$init ngspice -b $flat > $log 2>@1} message]} {
+            puts "FAILED $deck: ngspice: $message"
+            dict set figures_of $deck {}
+        } else {
+            dict set figures_of $deck [trim::read_figures $log]
+        }
+    }
+    set figures [dict get $figures_of $deck]
+    if {$expected eq "absent"} {
+        set ok [expr {![dict exists $figures $figure]}]
+        set seen [expr {$ok ? "absent" : [dict get $figures $figure]}]
+    } elseif {[dict exists $figures $figure]} {
+        set seen [dict get $figures $figure]
+        set ok [expr {abs($seen - $expected) <= $tolerance}]
+    } else {
+        set seen missing
+        set ok 0
+    }
+    if {$ok} {
+        incr passed
+        puts "ok     $deck $figure = $seen"
+    } else {
+        incr failed
+        puts "FAILED $deck $figure = $seen, expected $expected"
+    }
+}
+puts "ngspice tests: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
