@@ -37,8 +37,7 @@ latch-decisions:
 	$(SIM) latch --corner slow_cold
 
 ladder-taps:
-	$(SIM) trim_taps --corner slow_cold
-	$(SIM) trim_taps --corner fast_hot
+	$(SIM) trim_taps --corner typical --at temp=0,85
 
 reset-recharge:
 	$(SIM) reset_recharge --corner slow_cold

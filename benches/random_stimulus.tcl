@@ -1,4 +1,4 @@
-# types out benches/include/random_stimulus.sp: four sets of one random weight word and eight random input words
+# writes benches/include/random_stimulus.sp
 set sets 4
 set inputs 8
 set rows 16
