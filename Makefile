@@ -38,6 +38,8 @@ latch-decisions:
 
 ladder-taps:
 	$(SIM) trim_taps --corner typical --at temp=0,85
+	$(SIM) trim_taps --corner slow_cold
+	$(SIM) trim_taps --corner fast_hot
 
 reset-recharge:
 	$(SIM) reset_recharge --corner slow_cold

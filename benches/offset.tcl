@@ -1,3 +1,4 @@
+# offset at zero rows before and after the per-sample trim, judged over 0 to 85 C
 set root [pwd]
 source [file join $root benches trim.tcl]
 

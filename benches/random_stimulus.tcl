@@ -1,4 +1,4 @@
-# writes benches/include/random_stimulus.sp
+# types out benches/include/random_stimulus.sp: four sets of one random weight word and eight random input words
 set sets 4
 set inputs 8
 set rows 16

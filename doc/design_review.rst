@@ -19,7 +19,7 @@ Plan review
      - A trim ladder hung from the reset level on a constant current moves with the rsil temperature coefficient, about 2 mV over 27 to 85 C at a high code.
      - serious
      - Ratiometric ladder of 32 equal rsil units between vrst_hi and vrst_lo, so every tap is a ratio of units.
-     - Offset row over 0, 27 and 85 C on 16 seeds: 0.96 mV worst after trim (limit 2 mV). ``make ladder-taps`` (typical at 0 and 85 C): the tap moves against the divider ratio by at most 0.85 uV at codes 0, 16 and 31.
+     - Offset row over 0, 27 and 85 C on 16 seeds: 0.96 mV worst after trim (limit 2 mV). ``make ladder-taps`` (schematic, runs of 2026-12-25 at typical at 0 and 85 C, and at slow_cold and fast_hot): the tap moves against the divider ratio by at most 0.85 uV at typical and 1.30 uV at fast_hot (code 16), at codes 0, 16 and 31.
    * - 2
      - S_cmp passing 0.56 V at slow_cold, 1.08 V is tens of kOhm with short devices, a pole near the crossover, and the loop was judged only at 0.32 and 0.8 V.
      - serious

@@ -1,3 +1,4 @@
+# known-answer decks for the measurements in the benches
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches trim.tcl]
 cd $root

@@ -1,4 +1,4 @@
-# writes the column and random-pattern measure cases beside this script
+# types out the piecewise-constant outputs of the column and random-pattern measure cases
 set here [file dirname [file normalize [info script]]]
 
 # one level a 100 ns period, held from 1 ns to 99 ns
