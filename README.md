@@ -54,7 +54,7 @@ Every figure below is from the schematic (no block is drawn yet), at the corners
 | Model against transistors | at most 5 mV | open | the model is not built yet |
 | Sequencer bench, reset test, flow | | open | the sequencer is not built yet |
 
-The verdict of that run is SIGNOFF OPEN: every transistor row is met, and the open items are listed in signoff/pending (the model, the test sequencer and its flow, the drawn op-amp core and its configuration of kind analog, and the faults that come with them). The whole CI run took 11 min 14 s (674 s) on 8 cores on 2026-12-25, from a clean clone with an empty HOME.
+The verdict of that run is SIGNOFF OPEN: every transistor row is met, and the open items are listed in signoff/pending (the model, the test sequencer and its flow, the drawn op-amp core and its configuration of kind analog, and the faults that come with them). The whole CI run took 15 min 42 s (942 s) on 8 cores on 2026-12-25, from a clean clone with an empty HOME.
 
 ## Getting started
 
