@@ -1,14 +1,30 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/wheelsum.toml
 
-.PHONY: test unit signoff column stimulus design-review-runs \
+CROSSINGS := slow_cold fast_hot_low_supply slow_cold_fast_passives fast_hot_slow_passives
+CROSSING_BENCHES := bias_op loopgain loopgain_reset settling switch_ron trim_taps reset_recharge \
+	phase_gen latch latch_window column_slice control_logic
+
+.PHONY: test unit layout rules picture signoff column stimulus crossings design-review-runs \
 	switch-ron latch-decisions ladder-taps reset-recharge bias-op
 
-test: unit signoff
+test: unit layout rules signoff
 
 unit:
 	tclsh tests/all.tcl
 	tclsh tests/ngspice_tests.tcl
+
+# the drawn op-amp core, built from its script and never committed
+layout:
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/opamp.py
+
+# the own measurement of LU.b and the wide-metal spacing rules
+rules: layout
+	$(PYTHON_EXE) layout/rule_check.py build/gds/opamp.gds
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/opamp.gds doc/opamp_layout.png
 
 # only SIGNOFF PASS is signed off; OPEN means every failure is in signoff/pending
 signoff:
@@ -26,6 +42,15 @@ column:
 
 stimulus:
 	tclsh benches/random_stimulus.tcl
+
+# each block's shortest bench at the crossings of the ranges, outside the sign-off
+crossings:
+	@mkdir -p build
+	@for corner in $(CROSSINGS); do \
+		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner \
+			--out build/crossings/$$corner > build/crossings-$$corner.log; \
+		status=$$?; cat build/crossings-$$corner.log; [ $$status -eq 0 ] || exit 1; \
+	done
 
 # short runs kept from the design review
 design-review-runs: switch-ron latch-decisions ladder-taps reset-recharge bias-op

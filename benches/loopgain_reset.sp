@@ -1,6 +1,7 @@
 op-amp loop gain in unity feedback during reset
 .option method=gear reltol=1e-4
-.include circuits/column.sp
+.include circuits/integrator.sp
+.include circuits/column_row.sp
 .include benches/include/bench_sources.sp
 .include benches/include/loop_fixture.sp
 

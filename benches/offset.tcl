@@ -1,4 +1,3 @@
-# offset at zero rows before and after the per-sample trim, judged over 0 to 85 C
 set root [pwd]
 source [file join $root benches trim.tcl]
 

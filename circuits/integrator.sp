@@ -1,5 +1,5 @@
 .subckt integrator vcm sum out amp_out amp_load vtrim ibias rst rst_b pre pre_b cmp cmp_b vdd vss
-* amp_out and amp_load are one net in the column; benches break the loop between them
+* amp_out and amp_load join in the column, and the loop benches break between them
 xamp vcm sum amp_out ibias vdd vss opamp
 
 * reset switch passes 0.3 V on its nmos
@@ -11,7 +11,7 @@ xcmp amp_load out cmp cmp_b vdd vss switch wn=8u lnmos=1u wp=8u lp=0.13u
 
 xcf sum out feedback_cap
 
-* estimated wire loads, removed once the core is drawn
+* estimated wire loads of the undrawn integrator nets
 cwire_sum sum vss 15f
 cwire_out out vss 10f
 cwire_amp amp_load vss 5f

@@ -30,14 +30,14 @@ xm7e out ibias vdd vdd sg13_lv_pmos w=10u l=1u
 * miller compensation
 * 250 fF sets gm1/cc near 2 pi 80 MHz
 xcc out nc cap_cmim w=12.9u l=12.9u
-* triode lead resistor, about 10.8 kohm, gate from the replica
-xrc nc vrc n1 vss sg13_lv_nmos w=2.7u l=2u
+* triode lead resistor near 7.4 kohm, zero near 1.25 gm1/cc
+xrc nc vrc n1 vss sg13_lv_nmos w=3.6u l=2u
 
 * replica bias for rc
 * one unit, 10 uA down the stack
 xm11 vrc ibias vdd vdd sg13_lv_pmos w=10u l=1u
-* at the length of rc, so its overdrive is the overdrive of rc
-xm9 vrc vrc nr vss sg13_lv_nmos w=4u l=2u
+* size of rc, so its overdrive is the overdrive of rc
+xm9 vrc vrc nr vss sg13_lv_nmos w=3.6u l=2u
 * at the current density and length of m6, so nr sits at the gate voltage of m6
 xm10 nr nr vss vss sg13_lv_nmos w=4u l=1u
 .ends opamp

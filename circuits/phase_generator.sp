@@ -2,15 +2,14 @@
 
 * clock and test buffers
 xclk1 clk clk_b vdd vss inv
-* ck is widened because it fans out to the master latch, the phase gate and the strobe gate
+* wide, three gates on ck
 xclk2 clk_b ck vdd vss inv wn=1u wp=2u
 xtest1 test test_b vdd vss inv
 xtest2 test_b test_buf vdd vss inv
 
 * skip toggle
-* the master follows while clk is high and the slave while clk is low, so the toggle
-* changes only at clk fall and stays put for the whole reset time
-* with test low the next state is low and skip is gated off, which clears the toggle
+* The toggle changes only at clk fall. With test low its next state is low, so the
+* first clk rise after test goes high resets and the second strobes.
 xtnext toggle test_b next vdd vss nor2
 xtnextb next next_b vdd vss inv
 xmset next ck master_set_b vdd vss nand2
@@ -23,7 +22,7 @@ xsq slave_set_b toggle_b toggle vdd vss nand2
 xsqb slave_clear_b toggle toggle_b vdd vss nand2
 
 * skip and phase request
-* toggle is delayed so that ck is surely low before skip falls at the end of a skipped period
+* ck falls before skip does
 xtdly1 toggle toggle_dly_b vdd vss inv
 xtdly2 toggle_dly_b toggle_dly vdd vss inv
 xskipb toggle_dly test_buf skip_b vdd vss nand2
@@ -33,7 +32,7 @@ xph phase_b phase vdd vss inv
 
 * strobe on skipped periods
 xstrb ck skip strobe_b vdd vss nand2
-* sized for the strobe line of the latch
+* latch strobe line
 xstr strobe_b strobe vdd vss inv wn=1u wp=2u
 
 * non-overlap loop
@@ -42,8 +41,7 @@ xrreq phase_b cmp_late rst_req vdd vss nor2
 xpreq rst_req rst_late pre_req_b vdd vss nor2
 
 * gap delays
-* long channel cells make the gaps, and each starts from the switch gate it waits for
-* two 1 um stages give a gap of about 0.85 ns at fast_hot and 1.2 ns at slow_cold
+* 0.85 ns at fast_hot, 1.2 ns at slow_cold
 xcdly1 cmp cmp_late_b vdd vss inv wn=0.3u wp=0.6u l=1u
 xcdly2 cmp_late_b cmp_late vdd vss inv wn=0.3u wp=0.6u l=1u
 xrdly1 rst rst_late_b vdd vss inv wn=0.3u wp=0.6u l=1u
@@ -52,9 +50,8 @@ xpdly1 pre pre_late_b vdd vss inv wn=0.3u wp=0.6u l=1u
 xpdly2 pre_late_b pre_late vdd vss inv wn=0.3u wp=0.6u l=1u
 
 * switch drivers
-* output inverters are sized to the gate load of each switch pair
-* the complement goes through an always-on transmission gate in place of an inverter,
-* so both gates of a pair switch together, and each gate is sized like that inverter
+* Each complement passes an always-on transmission gate instead of an inverter, so both
+* gates of a switch move together and the dummies cancel the channel charge.
 xrst1 rst_req rst_req_n vdd vss inv
 xrst2 rst_req_n rst vdd vss inv wn=0.5u wp=1u
 xrsttn rst_req vdd rst_req_t vss sg13_lv_nmos w=0.5u l=0.13u
@@ -67,15 +64,14 @@ xpretn pre_req_b vdd pre_req_t vss sg13_lv_nmos w=0.5u l=0.13u
 xpretp pre_req_b vss pre_req_t vdd sg13_lv_pmos w=1u l=0.13u
 xpre pre_req_t pre vdd vss inv wn=0.7u wp=1.4u
 
-* cmp and cmp_b carry the largest switch gates
+* largest switch gates
 xcmp1 cmp_req cmp_req_n vdd vss inv wn=0.5u wp=1u
 xcmp cmp_req_n cmp vdd vss inv wn=1u wp=2u
 xcmptn cmp_req vdd cmp_req_t vss sg13_lv_nmos w=1u l=0.13u
 xcmptp cmp_req vss cmp_req_t vdd sg13_lv_pmos w=2u l=0.13u
 xcmpb cmp_req_t cmp_b vdd vss inv wn=1u wp=2u
 
-* row enable
-* row follows cmp through the gap delay and drives sixteen row drivers
+* row enable, sixteen drivers
 xrow1 cmp_late row_n vdd vss inv wn=0.7u wp=1.4u
 xrow row_n row vdd vss inv wn=2u wp=4u
 

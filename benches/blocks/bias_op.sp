@@ -22,6 +22,7 @@ let rc_kohm = 1e-3/@n.xamp.xrc.nsg13_lv_nmos[gds]
 let gm1_us = 1e6*@n.xamp.xm2.nsg13_lv_pmos[gm]
 let gm6_us = 1e6*@n.xamp.xm6.nsg13_lv_nmos[gm]
 let rc_gm6 = rc_kohm*gm6_us*1e-3
+let zero_ratio = 1/(gm1_us*1e-6*(rc_kohm*1e3 - 1/(gm6_us*1e-6)))
 let supply_ua = -1e6*i(v.xsrc.vsupply)
 echo "tail_margin_mv = $&tail_margin_mv"
 echo "load_margin_mv = $&load_margin_mv"
@@ -32,6 +33,7 @@ echo "rc_kohm = $&rc_kohm"
 echo "gm1_us = $&gm1_us"
 echo "gm6_us = $&gm6_us"
 echo "rc_gm6 = $&rc_gm6"
+echo "zero_ratio = $&zero_ratio"
 echo "supply_ua = $&supply_ua"
 
 ac dec 20 100 10g

@@ -16,7 +16,7 @@ xrst a brst on on_b vdd 0 switch wn=2u lnmos=0.13u wp=0.5u lp=0.13u
 vrst brst a -1m
 xpre a bpre on on_b vdd 0 switch wn=1u lnmos=0.13u wp=16u lp=0.13u
 vpre bpre a -1m
-xthr a bthr on on_b vdd 0 switch wn=1u lnmos=0.5u wp=1u lp=0.13u
+xthr a bthr on on_b vdd 0 switch wn=1u lnmos=0.5u wp=2u lp=0.2u
 vthr bthr a -1m
 
 * s_cmp capacitance at out, open at the reset level and closed in compute

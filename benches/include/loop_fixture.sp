@@ -26,6 +26,9 @@ xrow15 sum high low low row wl bl blb vref vdd 0 column_row
 xrow16 sum high low low row wl bl blb vref vdd 0 column_row
 
 xint vcm sum out amp_out amp_load vtrim ibias rst rst_b pre pre_b cmp cmp_b vdd 0 integrator
-* sampling load
+* sampling load and the self-test latch, strobe held low
 xload out 0 cap_cmim w=11.5u l=11.5u
+vth vth 0 0.56
+vstrobe strobe 0 0
+xlatch out vth strobe decision vdd 0 strongarm_latch
 .ends loop_fixture
