@@ -6,7 +6,7 @@ xamp vcm sum amp_out ibias vdd vss opamp
 xrst amp_load sum rst rst_b vdd vss switch wn=2u lnmos=0.13u wp=0.5u lp=0.13u
 * precharge passes 0.8 V on a wide pmos, part of the 2.5 kohm recharge path
 xpre vtrim out pre pre_b vdd vss switch wn=1u lnmos=0.13u wp=16u lp=0.13u
-* compute switch is inside the loop: long nmos for a low threshold keeps it under 3 kohm up to 0.82 V
+* compute switch inside the loop, long nmos under 3 kohm up to 0.82 V
 xcmp amp_load out cmp cmp_b vdd vss switch wn=8u lnmos=1u wp=8u lp=0.13u
 
 xcf sum out feedback_cap

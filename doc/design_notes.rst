@@ -15,11 +15,14 @@ Test control decodes the test pattern
 Integrator as one block with a split op-amp output
    The op-amp, its three switches and Cf form the integrator block. Its op-amp output (amp_out) and the node that S_rst and S_cmp hang on (amp_load) are separate ports. The column joins them on one net, and the loop-gain benches put the two-sided break between them, so the benches measure the same netlist that the column uses.
 
-Compensation zero below the unity-gain frequency
-   The plan placed the lead zero at 1.2 times gm1/Cc. With the switch junctions and the 200 fF load the second pole sits lower than the plan's budget, and a zero at 1.2 times gm1/Cc (Rc of 3.7u/2u) gave 64.7 degrees in the compute phase and 52.6 degrees in reset at fast_hot. Rc of 2.7u/2u (about 10.8 kOhm) puts the zero near 0.8 times gm1/Cc and gives 68 to 69 degrees in the compute phase and 49 to 56 degrees in reset over the five corners (loopgain and loopgain_reset runs). Rc times gm6 is 7.25 to 7.8 over the corners (bias_op runs), so the replica holds the zero's place.
+Compensation zero near 1.25 times the unity-gain frequency
+   The first cut set Rc to 2.7u/2u, which put the zero near 0.8 gm1/Cc. With all weights zero the loop gain above such a zero levels off just above one, which is the case the plan's review removed. Rc and its replica device M9 are now one size, 3.6u/2u, drawn as two 1.8u units each in a common-centroid pair. The bias_op bench prints the zero's place from the operating point as 1/(gm1 (Rc - 1/gm6)), held between 1.0 and 1.4 by a row of the project's own. It lies between 1.24 and 1.30 over the five corners (bias_op runs on the schematic of 2026-12-25). The replica's current source keeps 31 mV of drain-source voltage above saturation at slow_cold, where the 4u device of the first cut kept 42 mV. The price is phase margin: 63 to 65 degrees in the compute phase and 48.7 degrees worst in reset at fast_hot, against 68 and 49 degrees before.
 
 Open-loop gain below the plan's budget
    The plan asked for 66 dB at out = 0.32 V. The first cut gives 52 to 54 dB (bias_op runs), because the NMOS devices of this process have a low output resistance at these lengths: a second stage at 2 um length instead of 1 um lowered its output conductance by only a quarter and tripled its gate capacitance. The finite gain shows as a gain error and a temperature drift of the reset offset, and both are judged by the rows for linearity, offset and output error.
+
+Trim range as built
+   Five bits of 0.5 mV give 32 levels about code 16, so the trim reaches -8.0 mV at code 0 and +7.5 mV at code 31. The specification's range of plus and minus 8 mV is met on the negative side only, and the step of 0.5 mV is kept.
 
 Switch parameter names
    The switch cell's NMOS length is the parameter lnmos, because ngspice reads ln as its logarithm function and stops on l={ln}.
