@@ -2,11 +2,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/wheelsum.toml
 
 CROSSINGS := slow_cold fast_hot_low_supply slow_cold_fast_passives fast_hot_slow_passives
-CROSSING_BENCHES := bias_op loopgain loopgain_reset settling switch_ron trim_taps reset_recharge \
+CROSSING_BENCHES := zero_ratio loopgain loopgain_reset settling switch_ron trim_taps reset_recharge \
 	phase_gen latch latch_window column_slice control_logic
 
 .PHONY: test unit layout rules picture signoff column stimulus crossings design-review-runs \
-	switch-ron latch-decisions ladder-taps reset-recharge bias-op
+	switch-ron latch-decisions latch-mismatch ladder-taps reset-recharge bias-op
 
 test: unit layout rules signoff
 
@@ -47,19 +47,24 @@ stimulus:
 crossings:
 	@mkdir -p build
 	@for corner in $(CROSSINGS); do \
-		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner \
+		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
 			--out build/crossings/$$corner > build/crossings-$$corner.log; \
 		status=$$?; cat build/crossings-$$corner.log; [ $$status -eq 0 ] || exit 1; \
 	done
 
 # short runs kept from the design review
-design-review-runs: switch-ron latch-decisions ladder-taps reset-recharge bias-op
+design-review-runs: switch-ron latch-decisions latch-mismatch ladder-taps reset-recharge bias-op
 
 switch-ron:
 	$(SIM) switch_ron --corner slow_cold
 
 latch-decisions:
 	$(SIM) latch --corner slow_cold
+
+# the review's case: 16 seeds at 10 mV of overdrive, where the first latch failed
+latch-mismatch:
+	$(SIM) latch --corner slow_cold --samples 16 --at od=0.01
+	$(SIM) latch --corner fast_hot --samples 16 --at od=0.01
 
 ladder-taps:
 	$(SIM) trim_taps --corner typical --at temp=0,85
@@ -70,4 +75,4 @@ reset-recharge:
 	$(SIM) reset_recharge --corner slow_cold
 
 bias-op:
-	$(SIM) bias_op --corner slow_cold
+	$(SIM) bias_op --corner slow_cold --schematic

@@ -19,7 +19,12 @@ xm4 n1 d1 vss vss sg13_lv_nmos w=2u l=2u
 
 * second stage
 * gm6 near 700 uS at 50 uA keeps p2 well above every crossover
-xm6 out n1 vss vss sg13_lv_nmos w=20u l=1u
+* five 4u/1u units, each the size of m10, so both sit at one threshold
+xm6a out n1 vss vss sg13_lv_nmos w=4u l=1u
+xm6b out n1 vss vss sg13_lv_nmos w=4u l=1u
+xm6c out n1 vss vss sg13_lv_nmos w=4u l=1u
+xm6d out n1 vss vss sg13_lv_nmos w=4u l=1u
+xm6e out n1 vss vss sg13_lv_nmos w=4u l=1u
 * five units for 50 uA
 xm7a out ibias vdd vdd sg13_lv_pmos w=10u l=1u
 xm7b out ibias vdd vdd sg13_lv_pmos w=10u l=1u
@@ -30,14 +35,16 @@ xm7e out ibias vdd vdd sg13_lv_pmos w=10u l=1u
 * miller compensation
 * 250 fF sets gm1/cc near 2 pi 80 MHz
 xcc out nc cap_cmim w=12.9u l=12.9u
-* triode lead resistor near 7.4 kohm, zero near 1.25 gm1/cc
-xrc nc vrc n1 vss sg13_lv_nmos w=3.6u l=2u
+* triode lead resistor, two units, zero near 1.2 gm1/cc
+xrca nc vrc n1 vss sg13_lv_nmos w=3.1u l=2u
+xrcb nc vrc n1 vss sg13_lv_nmos w=3.1u l=2u
 
 * replica bias for rc
 * one unit, 10 uA down the stack
 xm11 vrc ibias vdd vdd sg13_lv_pmos w=10u l=1u
 * size of rc, so its overdrive is the overdrive of rc
-xm9 vrc vrc nr vss sg13_lv_nmos w=3.6u l=2u
+xm9a vrc vrc nr vss sg13_lv_nmos w=3.1u l=2u
+xm9b vrc vrc nr vss sg13_lv_nmos w=3.1u l=2u
 * at the current density and length of m6, so nr sits at the gate voltage of m6
 xm10 nr nr vss vss sg13_lv_nmos w=4u l=1u
 .ends opamp

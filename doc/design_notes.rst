@@ -1,7 +1,7 @@
 Design notes
 ============
 
-This file records the design changes made against the column plan and every design failure met while the first transistor cut was built, each with its cause and its fix. Figures are from the schematic, from the runs named beside them.
+This file records the design changes made against the column plan and every design failure met while the transistor cut and the op-amp layout were built, each with its cause and its fix. Figures are from the schematic unless the extracted core is named, from the runs named beside them.
 
 Changes to the plan
 -------------------
@@ -15,8 +15,8 @@ Test control decodes the test pattern
 Integrator as one block with a split op-amp output
    The op-amp, its three switches and Cf form the integrator block. Its op-amp output (amp_out) and the node that S_rst and S_cmp hang on (amp_load) are separate ports. The column joins them on one net, and the loop-gain benches put the two-sided break between them, so the benches measure the same netlist that the column uses.
 
-Compensation zero near 1.25 times the unity-gain frequency
-   The first cut set Rc to 2.7u/2u, which put the zero near 0.8 gm1/Cc. With all weights zero the loop gain above such a zero levels off just above one, which is the case the plan's review removed. Rc and its replica device M9 are now one size, 3.6u/2u, drawn as two 1.8u units each in a common-centroid pair. The bias_op bench prints the zero's place from the operating point as 1/(gm1 (Rc - 1/gm6)), held between 1.0 and 1.4 by a row of the project's own. It lies between 1.24 and 1.30 over the five corners (bias_op runs on the schematic of 2026-12-25). The replica's current source keeps 31 mV of drain-source voltage above saturation at slow_cold, where the 4u device of the first cut kept 42 mV. The price is phase margin: 63 to 65 degrees in the compute phase and 48.7 degrees worst in reset at fast_hot, against 68 and 49 degrees before.
+Compensation zero near 1.2 times the unity-gain frequency
+   The first cut set Rc to 2.7u/2u, which put the zero near 0.8 gm1/Cc. With all weights zero the loop gain above such a zero levels off just above one, which is the case the plan's review removed. Rc and its replica device M9 are now two 3.1u/2u units each, drawn as one common-centroid row (Rc, M9, M9, Rc) with dummies at its ends, and M6 is five 4u/1u units, each the size of M10. The zero_ratio bench prints the zero's place from the operating point as 1/(gm1 (Rc - 1/gm6)), with every unit found by its nets so that it reads the extracted core as well as the schematic, and a row of the project's own holds it between 1.0 and 1.4. On the extracted core it lies between 1.08 (slow_cold) and 1.24 (fast_hot) over the five corners (zero_ratio runs of 2026-12-25). The price is phase margin in reset: 47.3 degrees at fast_hot on the extracted core (loopgain_reset run of 2026-12-25), against 49 degrees in the first cut.
 
 Open-loop gain below the plan's budget
    The plan asked for 66 dB at out = 0.32 V. The first cut gives 52 to 54 dB (bias_op runs), because the NMOS devices of this process have a low output resistance at these lengths: a second stage at 2 um length instead of 1 um lowered its output conductance by only a quarter and tripled its gate capacitance. The finite gain shows as a gain error and a temperature drift of the reset offset, and both are judged by the rows for linearity, offset and output error.
@@ -48,5 +48,33 @@ Ladder tap resistance at fs_hot
 Latch kickback turned into an offset
    Cause: the threshold node and the column output recover from the same common-mode kick at different rates (2 kOhm and 200 fF against 1 kOhm and 10 fF), and the latch decides in about 200 ps, while the difference lasts. With 1 um inputs it decided wrongly at 5 mV and slow_cold. Fix: 0.3 um input devices cut the kick by four, and a 1 kOhm rsil with a 200 fF cap_cmim on the inn side matches the two inputs, so 1 mV decides correctly at slow_cold and fast_hot (latch).
 
+Latch offset under mismatch
+   Cause: the first latch's 1u/0.3u input devices were sized for kickback, and their area set an offset that made 5 of 16 mismatch seeds decide wrongly at 10 mV of overdrive at slow_cold and at fast_hot (latch runs with 16 seeds). Fix: a dynamic preamplifier with 20u/1u nmos and 12u/1u pmos pairs, folded through 3u/3u mirrors into triode loads, now sits ahead of the StrongARM, whose own input pair is 4u/1u. A delay line fires the StrongARM 11 to 17 ns after strobe rises, once the preamplifier has settled, and strobe low turns every path off. The latch_trip bench finds the trip point by bisection at 0.32, 0.56 and 0.80 V. Over 16 seeds its sigma is 1.0 to 1.6 mV at slow_cold and fast_hot, with 2.7 mV the largest offset met, and no seed decides wrongly at 10 mV (latch_trip, latch_window and latch runs on the schematic of 2026-12-25).
+
+Latch window bench too slow
+   Cause: the first latch_window bench strobed through the phase generator in test mode, one strobe every other period, and took 2.5 minutes a run, too long for 16 seeds at two corners. Fix: the bench drives strobe from an inverter every 100 ns, as the phase generator's output stage does, and keeps test_control for the threshold select. A run takes 38 s.
+
 ngspice control language
    Cause: in control blocks `>` and `<` redirect output, `!` starts a history substitution, a vector named time replaces the analysis scale, and an included control block has its variables substituted while it is read. Fix: comparisons use gt, lt and ne, sample times are held in sample_time, and the measurement blocks are kept free of these forms. signoff copies the includes into each deck, and the known-answer tests do the same.
+
+Zero placed lower in the drawn core
+   Cause: the schematic drew M6 as one 20u/1u device and the layout as five 4u/1u fingers. The wide device has a lower threshold than the 4u/1u M10, so the schematic's n1 sat 35 mV below the replica's nr, which gave Rc more gate drive than the replica intended. The extracted core, whose units all match M10, put the zero at 0.93 gm1/Cc where the schematic put it at 1.25 (zero_ratio runs). Fix: the schematic now holds M6 as the five units that are drawn, and Rc and M9 were widened to two 3.1u/2u units each to bring the zero back to 1.08 to 1.24 gm1/Cc on the extracted core.
+
+Bias probes on the extracted netlist
+   Cause: the extraction renumbers every device, so the bias_op bench's device probes (@n.xamp.xm2 and the like) find nothing on the extracted core. Fix: the zero_ratio bench is a command of its own that reads the configured netlist, finds the input, second-stage and Rc units by their nets, and sums their gm and gds. bias_op stays a schematic bench (make bias-op).
+
+Floating mirror strips
+   Cause: in the first draw of the mirror row the d1 strips were not joined to each other, so d1 floated on part of the row. Fix: a Metal1 bar joins every d1 strip across the row.
+
+Implant notches in the pair rows
+   Cause: one pSD rectangle a device left notches narrower than pSD.b between the input units and their dummies. Fix: one pSD rectangle covers each whole row.
+
+d1 to n1 coupling
+   Cause: the d1 and n1 Metal3 runs were first drawn close together, with 2.1 fF between them in the extraction. Fix: d1 and n1 run at the two ends of the pair.
+
+Rc units over the upper tie strip
+   Cause: widening the Rc and M9 units from 1.8u to 3.1u pushed their Activ into the upper vss tie strip, and LVS found one nmos more in the layout than in the schematic. Fix: every row above the Rc row is placed from the height of the Rc units.
+
+Schematic fault that no longer reached the core
+   Cause: the first planted circuit fault joined the gate of Rc to nr in circuits/opamp.sp, but with the drawn core in the configuration every column bench simulates the extracted core, so the patch no longer changed what was judged. Fix: the circuit fault now shortens the nmos of S_cmp in circuits/integrator.sp, which stays schematic, and the phase-margin row at slow_cold catches it. The layout fault moves a drain of the input pair in the layout script, and LVS catches it.
+

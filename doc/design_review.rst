@@ -1,7 +1,7 @@
 Design review
 =============
 
-The column plan was reviewed before any circuit was designed, and the findings below were fixed in the plan. A second set of cases was raised against the plan later and checked against the first transistor cut. Each finding has the test or run that covers it. Results are from the schematic, at the corners named, in the runs given in the last column: the whole sign-off run (``signoff run signoff/wheelsum.toml``) and the short runs kept as make targets, all of 2026-12-25.
+The column plan was reviewed before any circuit was designed, and the findings below were fixed in the plan. A second set of cases was raised against the plan later and checked against the first transistor cut, and the first transistor cut was then read as a whole, which gave six repairs. Each finding has the test or run that covers it. The op-amp core is the extracted layout in every column bench, and every other block is its schematic. Results come from the runs given in the last column, all of 2026-12-25: the whole sign-off run (``signoff run signoff/wheelsum.toml``), the crossing runs (``make crossings``) and the short runs kept as make targets.
 
 Plan review
 -----------
@@ -19,27 +19,27 @@ Plan review
      - A trim ladder hung from the reset level on a constant current moves with the rsil temperature coefficient, about 2 mV over 27 to 85 C at a high code.
      - serious
      - Ratiometric ladder of 32 equal rsil units between vrst_hi and vrst_lo, so every tap is a ratio of units.
-     - Offset row over 0, 27 and 85 C on 16 seeds: 0.96 mV worst after trim (limit 2 mV). ``make ladder-taps`` (schematic, runs of 2026-12-25 at typical at 0 and 85 C, and at slow_cold and fast_hot): the tap moves against the divider ratio by at most 0.85 uV at typical and 1.30 uV at fast_hot (code 16), at codes 0, 16 and 31.
+     - Offset row over 0, 27 and 85 C on 16 seeds: 0.67 mV worst after trim (limit 2 mV, extracted core). ``make ladder-taps`` (schematic, runs of 2026-12-25 at typical at 0 and 85 C, and at slow_cold and fast_hot): the tap moves against the divider ratio by at most 0.85 uV at typical and 1.30 uV at fast_hot (code 16), at codes 0, 16 and 31.
    * - 2
      - S_cmp passing 0.56 V at slow_cold, 1.08 V is tens of kOhm with short devices, a pole near the crossover, and the loop was judged only at 0.32 and 0.8 V.
      - serious
      - S_cmp with a 8u/1u nmos and a 8u/0.13u pmos. The loop is judged at 0.32, 0.56 and 0.8 V for both weight patterns.
-     - ``make switch-ron`` (slow_cold): 1.83 kOhm at worst, at 0.60 V (budget 3 kOhm). Phase-margin rows at every corner: 68.4 degrees worst.
+     - ``make switch-ron`` (slow_cold): 1.83 kOhm at worst, at 0.60 V (budget 3 kOhm). Phase-margin rows at every corner: 59.7 degrees worst, at fast_hot (extracted core).
    * - 3
      - A zero placed for the all-ones crossover leaves the all-zeros and reset loops crossing far above it.
      - serious
-     - The zero is set against gm1/Cc and the loop is judged at both patterns and in reset. The first cut puts it near 0.8 gm1/Cc (see the design notes).
-     - Phase-margin rows: 68.4 to 69.4 degrees over five corners, spread 1.07 degrees. Reset-stability row: 49.1 degrees worst at fast_hot (limit 45).
+     - The zero is set against gm1/Cc and the loop is judged at both patterns and in reset. A row of the project's own holds the zero between 1.0 and 1.4 gm1/Cc.
+     - Phase-margin rows: 59.7 to 62.4 degrees over five corners, spread 2.6 degrees. Reset-stability row: 47.3 degrees worst at fast_hot (limit 45). Zero-placement row: 1.08 to 1.24 gm1/Cc (all on the extracted core).
    * - 4
      - In test mode the latch was strobed while out was already moving back to the reset level.
      - serious
-     - The phase generator skips every other reset and strobes the latch in its place. The latch has nmos and pmos input pairs at 0.3 um.
-     - Self-test row at every corner: no wrong decision. ``make latch-decisions`` (slow_cold, 0.30, 0.56 and 0.82 V at 5 mV overdrive): no wrong decision, 1.70 ns worst decision time.
+     - The phase generator skips every other reset and strobes the latch in its place. The latch has a dynamic preamplifier with nmos and pmos input pairs ahead of the StrongARM.
+     - Self-test row at every corner: no wrong decision. ``make latch-decisions`` (slow_cold, 0.30, 0.56 and 0.82 V at 5 mV overdrive): no wrong decision, 16.1 ns worst decision time from the strobe, of which 11 to 17 ns is the designed firing delay.
    * - 5
      - wl_all and thr_sel reached no block, so a checkerboard left the full pattern at 0.56 V.
      - moderate
      - test_control ORs wl_all into every word line, forces din and the write enable, and selects the threshold with two switch cells.
-     - Column bench: checkerboard, then ones through wl_all alone, full scale at 0.320 V at typical. Mac row 4.46 mV worst at fast_hot (limit 15 mV).
+     - Column bench: checkerboard, then ones through wl_all alone, full scale at 0.320 V at typical. Mac row 4.48 mV worst at fs_hot (limit 15 mV).
    * - 6
      - The reset recharge of out through tap, mux and S_pre took most of the reset time.
      - moderate
@@ -49,12 +49,12 @@ Plan review
      - The CPU time of the benches had no count and overran the 30-minute aim.
      - moderate
      - A count of periods for every bench, four parallel random sets, and an offset code computed from one measured step and confirmed by one run.
-     - The whole sign-off run took 10 minutes of spec simulation on 8 cores.
+     - The whole sign-off run took 15 minutes of spec simulation on 8 cores, with the mismatch rows of the latch.
    * - 8
      - Replica stack headroom at slow_cold depends on device lengths.
      - open in the plan
      - Rc and its replica device at 2 um, so their thresholds are low.
-     - ``make bias-op`` (slow_cold, 1.08 V): vrc 202 mV below vdd (budget 150 mV), replica source 42 mV clear of triode, tail 64 mV clear.
+     - ``make bias-op`` (slow_cold, 1.08 V, schematic): vrc 230 mV below vdd (budget 150 mV), replica source 69 mV clear of triode, tail 63 mV clear.
 
 Second review of the plan
 -------------------------
@@ -72,12 +72,12 @@ Second review of the plan
      - A settling bench that takes its final value at the end of the compute phase hides an output still moving there.
      - fixed
      - The settling bench holds clk low for 310 ns after the step, takes the final value 305 ns after the clk fall and measures from that fall.
-     - Settling row: 20.6 ns worst at fs_hot. The measurement has known-answer decks (exponential and ringing steps).
+     - Settling row: 24.4 ns worst at fast_hot (extracted core). The measurement has known-answer decks (exponential and ringing steps).
    * - 2
      - Phase margin, its spread and settling are binding on the extracted core, and no configuration judges them there.
-     - not built yet
-     - A configuration of kind analog for the drawn op-amp core, with the same limits and the extracted core placed in the column for settling.
-     - Listed in the open items as opamp_layout and opamp_analog_configuration.
+     - fixed
+     - The op-amp core is drawn by layout/opamp.py. signoff/opamp.toml judges it alone (DRC, LVS and the core loop-gain row), and signoff/wheelsum.toml places the extracted core in every column bench.
+     - signoff/opamp.toml: SIGNOFF PASS. Every locked row of the column is met with the extracted core (Results in the README).
    * - 3
      - A test-mode toggle with no defined start lets the sequencer read a stale decision.
      - already handled
@@ -93,3 +93,178 @@ Second review of the plan
      - not built yet
      - The sequencer gets a per-pattern request output and a thresholds-ready input, and waits for it before a decision.
      - Listed in the open item of the sequencer.
+
+Review of the first transistor cut
+----------------------------------
+
+The first transistor cut met every row on nominal devices. Read as a whole, its netlists, benches and runs gave the six repairs below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 1
+     - The self-test latch's 1u/0.3u inputs gave an offset that made 5 of 16 mismatch seeds decide wrongly at 10 mV of overdrive at slow_cold and at fast_hot, against windows of 15 mV of which the column's own error uses up to 4.5 mV.
+     - serious
+     - A dynamic preamplifier with 20u/1u nmos and 12u/1u pmos pairs ahead of the StrongARM, which fires 11 to 17 ns after strobe rises. A trip-point bench (latch_trip) finds the offset by bisection at 0.32, 0.56 and 0.80 V.
+     - Rows latch_offset_low, _mid and _high (16 seeds at slow_cold and fast_hot): sigma 1.61 mV worst, at 0.32 V and slow_cold (limit 2 mV). Row latch_window_mismatch: no wrong decision. ``make latch-mismatch`` (16 seeds at 10 mV): no wrong decision at either corner, decision time 11.2 to 16.2 ns, kickback on inp 26 to 30 mV over the strobe.
+   * - 2
+     - The compensation zero sat near 0.8 gm1/Cc, so with all weights zero the loop gain above it levelled off above one.
+     - serious
+     - Rc and M9 as two 3.1u/2u units each and M6 as five 4u/1u units. The zero_ratio bench prints 1/(gm1 (Rc - 1/gm6)) from the operating point of the extracted core, and bias_op prints it for the schematic.
+     - Row zero_placement: 1.08 (slow_cold) to 1.24 (fast_hot) on the extracted core (limit 1.0 to 1.4). ``make bias-op``: 1.10 at slow_cold on the schematic.
+   * - 3
+     - The loop benches left the latch off out, so the loop was not broken with the whole closed-loop load.
+     - moderate
+     - The strongarm_latch hangs on out with its strobe low in the loop fixture of both phases.
+     - Phase-margin and reset-stability rows, as in the plan review above, with the latch in place.
+   * - 4
+     - switch_ron sized the threshold switch 1u/0.13u where test_control uses another size, and the latch bench kept a failed measure's value from the previous strobe.
+     - moderate
+     - switch_ron's threshold switch has the sizes of test_control (1u/0.5u nmos, 2u/0.2u pmos). The latch bench clears every measure before each strobe and counts a failed one.
+     - switch_ron at slow_cold (the corner of ``make switch-ron``, run here by ``make crossings``): threshold switch 11.9 kOhm at worst. latch at slow_cold (the corner of ``make latch-decisions``): no wrong decision, no failed measure.
+   * - 5
+     - Five bits of 0.5 mV give 32 levels, so the trim is not a symmetric 8 mV either side.
+     - minor
+     - The step is kept, and the range as built is stated.
+     - README and design notes: -8.0 mV at code 0 to +7.5 mV at code 31, about code 16.
+   * - 6
+     - Multi-line comments in strongarm_latch.sp and phase_generator.sp, a summary header on benches/offset.tcl and a semicolon in circuits/integrator.sp.
+     - minor
+     - Shortened to labels and one-line reasons, header removed.
+     - Read in the files named.
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings of the specification's ranges, outside the sign-off (``make crossings``, benches/crossings.toml, nominal devices). The loop benches use the extracted op-amp core and every other bench is schematic. fast_hot_low_supply is ff at 1.08 V and 85 C. slow_cold_fast_passives is ss at 1.08 V and 0 C with the bcs rsil and cap_cmim, and fast_hot_slow_passives is ff at 1.32 V and 85 C with the wcs ones. No block stopped working and no row was missed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Bench and figure
+     - slow_cold
+     - fast_hot_low_supply
+     - slow_cold_fast_passives
+     - fast_hot_slow_passives
+     - Limit
+   * - loopgain, phase margin (deg)
+     - 62.3
+     - 59.4
+     - 57.1
+     - 65.1
+     - at least 55
+   * - loopgain_reset, phase margin (deg)
+     - 53.6
+     - 46.1
+     - 47.3
+     - 53.4
+     - at least 45
+   * - settling (ns)
+     - 23.5
+     - 24.7
+     - 22.8
+     - 24.5
+     - at most 60
+   * - zero_ratio (x gm1/Cc)
+     - 1.08
+     - 1.22
+     - 1.08
+     - 1.24
+     - 1.0 to 1.4
+   * - switch_ron, S_cmp worst (kOhm)
+     - 1.83
+     - 0.85
+     - 1.83
+     - 0.62
+     - budget 3
+   * - switch_ron, threshold switch worst (kOhm)
+     - 11.9
+     - 4.34
+     - 11.9
+     - 2.95
+     - reported
+   * - trim_taps, worst tap against the divider ratio (uV)
+     - 0.30
+     - 2.66
+     - 0.26
+     - 1.49
+     - reported
+   * - reset_recharge, to 0.1 mV (ns)
+     - 17.0
+     - 9.5
+     - 13.9
+     - 12.7
+     - budget 20
+   * - phase_gen, sequence errors and least gap (ns)
+     - 0, 1.20
+     - 0, 1.08
+     - 0, 1.20
+     - 0, 0.85
+     - no error
+   * - latch, wrong decisions and decision time (ns)
+     - 0, 16.1
+     - 0, 14.1
+     - 0, 13.9
+     - 0, 13.4
+     - no error
+   * - latch_window, wrong decisions
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - column_slice, cells in error
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - control_logic, wrong outputs
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The least margin is the compute-phase phase margin at slow_cold_fast_passives, 2.1 degrees above the specification's 55 degrees, because the bcs cap_cmim lowers Cc and raises the crossover while the slow second stage keeps its pole. The reset loop at fast_hot_low_supply keeps 1.1 degrees.
+
+Mismatch
+--------
+
+These rows of the project's own run with fixed seeds in the sign-off, on the shortest bench that shows each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 18 34
+
+   * - Row
+     - Case
+     - Limit
+     - Result and least margin
+   * - offset (the specification's)
+     - output offset after trim, 16 seeds at typical over 0 to 85 C
+     - at most 2 mV
+     - 0.67 mV worst, 1.33 mV of margin (extracted core)
+   * - loop_mismatch
+     - compute-phase phase margin, 16 seeds at typical
+     - at least 55 deg
+     - 61.7 to 63.7 deg, 6.7 deg of margin (extracted core)
+   * - weight_cell_mismatch
+     - a write of each value and a hold through compute periods, 16 seeds at sf_cold and fs_hot
+     - no cell in error
+     - no cell in error in 32 runs; the slowest write of all sixteen cells through wl_all took 0.41 ns (schematic)
+   * - latch_window_mismatch
+     - 0.80, 0.56 and 0.32 V, 10 mV inside and outside each window threshold, 16 seeds at slow_cold and fast_hot
+     - no wrong decision
+     - no wrong decision in 32 runs. The largest offset met by latch_trip is 2.7 mV, so 7.3 mV of the 10 mV overdrive is left (schematic)
+   * - latch_offset_low, _mid, _high
+     - trip point at 0.32, 0.56 and 0.80 V, 16 seeds at slow_cold and fast_hot
+     - sigma at most 2 mV
+     - sigma 1.61, 1.09 and 1.25 mV worst, 0.39 mV of margin at 0.32 V and slow_cold (schematic)

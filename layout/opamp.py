@@ -14,7 +14,7 @@ BIAS_W, BIAS_L = 5.0, 1.0
 PAIR_W, PAIR_L = 4.0, 1.0
 MIRROR_W, MIRROR_L = 1.0, 2.0
 STAGE_W, STAGE_L = 4.0, 1.0
-RC_W, RC_L = 1.8, 2.0
+RC_W, RC_L = 3.1, 2.0
 CC_SIDE = 12.9
 
 # mos pcell: strip centre and gate start from the Activ edge, strip space beyond l, last strip
@@ -150,13 +150,14 @@ VSS_LOW = 0.0
 STAGE_Y = 1.6
 MIRROR_Y = 4.6
 RC_Y = 7.2
-VSS_HIGH = 9.6
-VDD_LOW = 11.5
-PAIR_LOW_Y = 13.4
-PAIR_HIGH_Y = 18.62
-BIAS_Y = 24.4
-VDD_HIGH = 30.2
-CC_X, CC_Y = 12.5, 10.1
+# the upper rows follow the height of the rc units
+VSS_HIGH = round(RC_Y + RC_W + 0.6, 3)
+VDD_LOW = round(VSS_HIGH + 1.9, 3)
+PAIR_LOW_Y = round(VSS_HIGH + 3.8, 3)
+PAIR_HIGH_Y = round(VSS_HIGH + 9.02, 3)
+BIAS_Y = round(VSS_HIGH + 14.8, 3)
+VDD_HIGH = round(VSS_HIGH + 20.6, 3)
+CC_X, CC_Y = 12.5, round(VSS_HIGH + 0.5, 3)
 
 BIAS_X = 0.0
 PAIR_X = 2.76

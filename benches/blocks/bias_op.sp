@@ -17,10 +17,11 @@ let tail_margin_mv = 1000*(@n.xamp.xm5a.nsg13_lv_pmos[vds] - @n.xamp.xm5a.nsg13_
 let load_margin_mv = 1000*(@n.xamp.xm7a.nsg13_lv_pmos[vds] - @n.xamp.xm7a.nsg13_lv_pmos[vdss])
 let replica_source_margin_mv = 1000*(@n.xamp.xm11.nsg13_lv_pmos[vds] - @n.xamp.xm11.nsg13_lv_pmos[vdss])
 let replica_headroom_mv = 1000*(v(vdd) - v(xamp.vrc))
-let second_stage_margin_mv = 1000*(v(out) - @n.xamp.xm6.nsg13_lv_nmos[vdss])
-let rc_kohm = 1e-3/@n.xamp.xrc.nsg13_lv_nmos[gds]
+let second_stage_margin_mv = 1000*(v(out) - @n.xamp.xm6a.nsg13_lv_nmos[vdss])
+* rc and m6 are drawn as units in parallel
+let rc_kohm = 1e-3/(@n.xamp.xrca.nsg13_lv_nmos[gds] + @n.xamp.xrcb.nsg13_lv_nmos[gds])
 let gm1_us = 1e6*@n.xamp.xm2.nsg13_lv_pmos[gm]
-let gm6_us = 1e6*@n.xamp.xm6.nsg13_lv_nmos[gm]
+let gm6_us = 1e6*(@n.xamp.xm6a.nsg13_lv_nmos[gm] + @n.xamp.xm6b.nsg13_lv_nmos[gm] + @n.xamp.xm6c.nsg13_lv_nmos[gm] + @n.xamp.xm6d.nsg13_lv_nmos[gm] + @n.xamp.xm6e.nsg13_lv_nmos[gm])
 let rc_gm6 = rc_kohm*gm6_us*1e-3
 let zero_ratio = 1/(gm1_us*1e-6*(rc_kohm*1e3 - 1/(gm6_us*1e-6)))
 let supply_ua = -1e6*i(v.xsrc.vsupply)

@@ -39,6 +39,7 @@ let kick_p = v(inp) - v(inp_src)
 let kick_n = v(inn) - v(inn_src)
 
 * first strobe sets the latch low, then plus and minus od at 0.30, 0.56 and 0.82 V
+* a decision counts when it is on its side 25 ns after the strobe, as the column reads it
 let wrong = 0
 let failures = 0
 let worst = 0
@@ -49,24 +50,40 @@ let k = 1
 while k lt 7
   let tstart = 40n + k*60n - 1n
   let tend = tstart + 38n
+  let expect_high = k - 2*floor(k/2)
+
   let ts = -1
   meas tran ts when v(strobe)=$&lhalf rise=1 td=$&tstart
-  let tcheck = ts + 10n
-  meas tran dcheck find v(decision) at=$&tcheck
-  let expect_high = (k - 2*floor(k/2))
-  let td = -1
-  if expect_high = 1
-    if dcheck lt lhalf
-      let wrong = wrong + 1
-    end
-    meas tran td when v(decision)=$&lhalf rise=1 td=$&tstart
-  else
-    if dcheck gt lhalf
-      let wrong = wrong + 1
-    end
-    meas tran td when v(decision)=$&lhalf fall=1 td=$&tstart
+  if ts lt tstart
+    let failures = failures + 1
+    let ts = tstart + 1n
   end
-  if td lt 0 or td gt ts + 30n
+  let tcheck = ts + 25n
+
+  * the previous decision is still held when the strobe rises
+  let dstart = -1
+  let dcheck = -1
+  meas tran dstart find v(decision) at=$&ts
+  meas tran dcheck find v(decision) at=$&tcheck
+  if dstart lt -0.5 or dcheck lt -0.5
+    let failures = failures + 1
+  end
+  let decided_high = dcheck gt lhalf
+  let held_high = dstart gt lhalf
+  if decided_high ne expect_high
+    let wrong = wrong + 1
+  end
+
+  * time the edge only where one exists, so no when-measure can fail
+  let td = -1
+  if decided_high eq expect_high and held_high ne expect_high
+    if expect_high = 1
+      meas tran td when v(decision)=$&lhalf rise=1 td=$&ts
+    else
+      meas tran td when v(decision)=$&lhalf fall=1 td=$&ts
+    end
+  end
+  if td lt ts or td gt tcheck
     let failures = failures + 1
   else
     let delay = td - ts
@@ -74,24 +91,43 @@ while k lt 7
       let worst = delay
     end
   end
+
+  * kickback over the whole strobe and over the evaluation alone
+  let tevalend = ts + 25n
+  let kp_hi = 10
+  let kp_lo = 10
+  let kn_hi = 10
+  let kn_lo = 10
+  let ke_hi = 10
+  let ke_lo = 10
   meas tran kp_hi max kick_p from=$&tstart to=$&tend
   meas tran kp_lo min kick_p from=$&tstart to=$&tend
   meas tran kn_hi max kick_n from=$&tstart to=$&tend
   meas tran kn_lo min kick_n from=$&tstart to=$&tend
-  let tevalend = ts + 25n
   meas tran ke_hi max kick_p from=$&tstart to=$&tevalend
   meas tran ke_lo min kick_p from=$&tstart to=$&tevalend
-  let ke = max(abs(ke_hi), abs(ke_lo))
-  if ke gt kick_eval
-    let kick_eval = ke
-  end
-  let kp = max(abs(kp_hi), abs(kp_lo))
-  let kn = max(abs(kn_hi), abs(kn_lo))
-  if kp gt kick_inp
-    let kick_inp = kp
-  end
-  if kn gt kick_inn
-    let kick_inn = kn
+  let kicks = vector(6)
+  let kicks[0] = kp_hi
+  let kicks[1] = kp_lo
+  let kicks[2] = kn_hi
+  let kicks[3] = kn_lo
+  let kicks[4] = ke_hi
+  let kicks[5] = ke_lo
+  if vecmax(kicks) gt 5
+    let failures = failures + 1
+  else
+    let ke = max(abs(ke_hi), abs(ke_lo))
+    if ke gt kick_eval
+      let kick_eval = ke
+    end
+    let kp = max(abs(kp_hi), abs(kp_lo))
+    let kn = max(abs(kn_hi), abs(kn_lo))
+    if kp gt kick_inp
+      let kick_inp = kp
+    end
+    if kn gt kick_inn
+      let kick_inn = kn
+    end
   end
   let k = k + 1
 end
