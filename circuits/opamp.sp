@@ -36,15 +36,15 @@ xm7e out ibias vdd vdd sg13_lv_pmos w=10u l=1u
 * 250 fF sets gm1/cc near 2 pi 80 MHz
 xcc out nc cap_cmim w=12.9u l=12.9u
 * triode lead resistor, two units, zero near 1.2 gm1/cc
-xrca nc vrc n1 vss sg13_lv_nmos w=3.1u l=2u
-xrcb nc vrc n1 vss sg13_lv_nmos w=3.1u l=2u
+xrca nc vrc n1 vss sg13_lv_nmos w=3.25u l=2u
+xrcb nc vrc n1 vss sg13_lv_nmos w=3.25u l=2u
 
 * replica bias for rc
 * one unit, 10 uA down the stack
 xm11 vrc ibias vdd vdd sg13_lv_pmos w=10u l=1u
 * size of rc, so its overdrive is the overdrive of rc
-xm9a vrc vrc nr vss sg13_lv_nmos w=3.1u l=2u
-xm9b vrc vrc nr vss sg13_lv_nmos w=3.1u l=2u
+xm9a vrc vrc nr vss sg13_lv_nmos w=3.25u l=2u
+xm9b vrc vrc nr vss sg13_lv_nmos w=3.25u l=2u
 * at the current density and length of m6, so nr sits at the gate voltage of m6
 xm10 nr nr vss vss sg13_lv_nmos w=4u l=1u
 .ends opamp

@@ -14,7 +14,7 @@ BIAS_W, BIAS_L = 5.0, 1.0
 PAIR_W, PAIR_L = 4.0, 1.0
 MIRROR_W, MIRROR_L = 1.0, 2.0
 STAGE_W, STAGE_L = 4.0, 1.0
-RC_W, RC_L = 3.1, 2.0
+RC_W, RC_L = 3.25, 2.0
 CC_SIDE = 12.9
 
 # mos pcell: strip centre and gate start from the Activ edge, strip space beyond l, last strip
