@@ -16,7 +16,7 @@ Integrator as one block with a split op-amp output
    The op-amp, its three switches and Cf form the integrator block. Its op-amp output (amp_out) and the node that S_rst and S_cmp hang on (amp_load) are separate ports. The column joins them on one net, and the loop-gain benches put the two-sided break between them, so the benches measure the same netlist that the column uses.
 
 Compensation zero near 1.2 times the unity-gain frequency
-   The first cut set Rc to 2.7u/2u, which put the zero near 0.8 gm1/Cc. With all weights zero the loop gain above such a zero levels off just above one, which is the case the plan's review removed. Rc and its replica device M9 are now two 3.1u/2u units each, drawn as one common-centroid row (Rc, M9, M9, Rc) with dummies at its ends, and M6 is five 4u/1u units, each the size of M10. The zero_ratio bench prints the zero's place from the operating point as 1/(gm1 (Rc - 1/gm6)), with every unit found by its nets so that it reads the extracted core as well as the schematic, and a row of the project's own holds it between 1.0 and 1.4. On the extracted core it lies between 1.08 (slow_cold) and 1.24 (fast_hot) over the five corners (zero_ratio runs of 2026-12-25). The price is phase margin in reset: 47.3 degrees at fast_hot on the extracted core (loopgain_reset run of 2026-12-25), against 49 degrees in the first cut.
+   The first cut set Rc to 2.7u/2u, which put the zero near 0.8 gm1/Cc. With all weights zero the loop gain above such a zero levels off just above one, which is the case the plan's review removed. Rc and its replica device M9 are now two 3.25u/2u units each, drawn as one common-centroid row (Rc, M9, M9, Rc) with dummies at its ends, and M6 is five 4u/1u units, each the size of M10. The zero_ratio bench prints the zero's place from the operating point as 1/(gm1 (Rc - 1/gm6)), with every unit found by its nets so that it reads the extracted core as well as the schematic, and a row of the project's own holds it between 1.0 and 1.4. On the extracted core it lies between 1.10 (slow_cold) and 1.26 (fast_hot) over the five corners, and between 1.03 and 1.33 over 16 mismatch seeds at those two corners, which a second row holds to the same bounds (zero_ratio runs of 2026-12-25). The price is phase margin in reset: 47.2 degrees at fast_hot on the extracted core (loopgain_reset run of 2026-12-25), against 49 degrees in the first cut.
 
 Open-loop gain below the plan's budget
    The plan asked for 66 dB at out = 0.32 V. The first cut gives 52 to 54 dB (bias_op runs), because the NMOS devices of this process have a low output resistance at these lengths: a second stage at 2 um length instead of 1 um lowered its output conductance by only a quarter and tripled its gate capacitance. The finite gain shows as a gain error and a temperature drift of the reset offset, and both are judged by the rows for linearity, offset and output error.
@@ -58,7 +58,10 @@ ngspice control language
    Cause: in control blocks `>` and `<` redirect output, `!` starts a history substitution, a vector named time replaces the analysis scale, and an included control block has its variables substituted while it is read. Fix: comparisons use gt, lt and ne, sample times are held in sample_time, and the measurement blocks are kept free of these forms. signoff copies the includes into each deck, and the known-answer tests do the same.
 
 Zero placed lower in the drawn core
-   Cause: the schematic drew M6 as one 20u/1u device and the layout as five 4u/1u fingers. The wide device has a lower threshold than the 4u/1u M10, so the schematic's n1 sat 35 mV below the replica's nr, which gave Rc more gate drive than the replica intended. The extracted core, whose units all match M10, put the zero at 0.93 gm1/Cc where the schematic put it at 1.25 (zero_ratio runs). Fix: the schematic now holds M6 as the five units that are drawn, and Rc and M9 were widened to two 3.1u/2u units each to bring the zero back to 1.08 to 1.24 gm1/Cc on the extracted core.
+   Cause: the schematic drew M6 as one 20u/1u device and the layout as five 4u/1u fingers. The wide device has a lower threshold than the 4u/1u M10, so the schematic's n1 sat 35 mV below the replica's nr, which gave Rc more gate drive than the replica intended. The extracted core, whose units all match M10, put the zero at 0.93 gm1/Cc where the schematic put it at 1.25 (zero_ratio runs). Fix: the schematic now holds M6 as the five units that are drawn, and Rc and M9 were widened to two 3.1u/2u units each to bring the zero back to 1.08 to 1.24 gm1/Cc on the extracted core (then to 3.25u, see the next note).
+
+Zero below gm1/Cc under mismatch
+   Cause: with 3.1u/2u units the zero sat at 1.08 gm1/Cc at slow_cold, and the mismatch between Rc and M9 (sigma 0.044) took one of 16 seeds to 0.99 (zero_ratio run with 16 seeds at slow_cold). Fix: 3.25u/2u units raise the zero by about 2 percent at every corner, so 16 seeds give 1.03 to 1.18 at slow_cold and 1.20 to 1.33 at fast_hot. The zero_mismatch row holds both corners between 1.0 and 1.4.
 
 Bias probes on the extracted netlist
    Cause: the extraction renumbers every device, so the bias_op bench's device probes (@n.xamp.xm2 and the like) find nothing on the extracted core. Fix: the zero_ratio bench is a command of its own that reads the configured netlist, finds the input, second-stage and Rc units by their nets, and sums their gm and gds. bias_op stays a schematic bench (make bias-op).
@@ -73,7 +76,7 @@ d1 to n1 coupling
    Cause: the d1 and n1 Metal3 runs were first drawn close together, with 2.1 fF between them in the extraction. Fix: d1 and n1 run at the two ends of the pair.
 
 Rc units over the upper tie strip
-   Cause: widening the Rc and M9 units from 1.8u to 3.1u pushed their Activ into the upper vss tie strip, and LVS found one nmos more in the layout than in the schematic. Fix: every row above the Rc row is placed from the height of the Rc units.
+   Cause: widening the Rc and M9 units from 1.8u to 3.1u and later 3.25u pushed their Activ into the upper vss tie strip, and LVS found one nmos more in the layout than in the schematic. Fix: every row above the Rc row is placed from the height of the Rc units.
 
 Schematic fault that no longer reached the core
    Cause: the first planted circuit fault joined the gate of Rc to nr in circuits/opamp.sp, but with the drawn core in the configuration every column bench simulates the extracted core, so the patch no longer changed what was judged. Fix: the circuit fault now shortens the nmos of S_cmp in circuits/integrator.sp, which stays schematic, and the phase-margin row at slow_cold catches it. The layout fault moves a drain of the input pair in the layout script, and LVS catches it.

@@ -19,17 +19,17 @@ Plan review
      - A trim ladder hung from the reset level on a constant current moves with the rsil temperature coefficient, about 2 mV over 27 to 85 C at a high code.
      - serious
      - Ratiometric ladder of 32 equal rsil units between vrst_hi and vrst_lo, so every tap is a ratio of units.
-     - Offset row over 0, 27 and 85 C on 16 seeds: 0.67 mV worst after trim (limit 2 mV, extracted core). ``make ladder-taps`` (schematic, runs of 2026-12-25 at typical at 0 and 85 C, and at slow_cold and fast_hot): the tap moves against the divider ratio by at most 0.85 uV at typical and 1.30 uV at fast_hot (code 16), at codes 0, 16 and 31.
+     - Offset row over 0, 27 and 85 C on 16 seeds: 0.77 mV worst after trim (limit 2 mV, extracted core). ``make ladder-taps`` (schematic, runs of 2026-12-25 at typical at 0 and 85 C, and at slow_cold and fast_hot): the tap moves against the divider ratio by at most 0.85 uV at typical and 1.30 uV at fast_hot (code 16), at codes 0, 16 and 31.
    * - 2
      - S_cmp passing 0.56 V at slow_cold, 1.08 V is tens of kOhm with short devices, a pole near the crossover, and the loop was judged only at 0.32 and 0.8 V.
      - serious
      - S_cmp with a 8u/1u nmos and a 8u/0.13u pmos. The loop is judged at 0.32, 0.56 and 0.8 V for both weight patterns.
-     - ``make switch-ron`` (slow_cold): 1.83 kOhm at worst, at 0.60 V (budget 3 kOhm). Phase-margin rows at every corner: 59.7 degrees worst, at fast_hot (extracted core).
+     - ``make switch-ron`` (slow_cold): 1.83 kOhm at worst, at 0.60 V (budget 3 kOhm). Phase-margin rows at every corner: 59.5 degrees worst, at fast_hot (extracted core).
    * - 3
      - A zero placed for the all-ones crossover leaves the all-zeros and reset loops crossing far above it.
      - serious
      - The zero is set against gm1/Cc and the loop is judged at both patterns and in reset. A row of the project's own holds the zero between 1.0 and 1.4 gm1/Cc.
-     - Phase-margin rows: 59.7 to 62.4 degrees over five corners, spread 2.6 degrees. Reset-stability row: 47.3 degrees worst at fast_hot (limit 45). Zero-placement row: 1.08 to 1.24 gm1/Cc (all on the extracted core).
+     - Phase-margin rows: 59.5 to 62.1 degrees over five corners, spread 2.6 degrees. Reset-stability row: 47.2 degrees worst at fast_hot (limit 45). Zero-placement row: 1.10 to 1.26 gm1/Cc (all on the extracted core).
    * - 4
      - In test mode the latch was strobed while out was already moving back to the reset level.
      - serious
@@ -39,7 +39,7 @@ Plan review
      - wl_all and thr_sel reached no block, so a checkerboard left the full pattern at 0.56 V.
      - moderate
      - test_control ORs wl_all into every word line, forces din and the write enable, and selects the threshold with two switch cells.
-     - Column bench: checkerboard, then ones through wl_all alone, full scale at 0.320 V at typical. Mac row 4.48 mV worst at fs_hot (limit 15 mV).
+     - Column bench: checkerboard, then ones through wl_all alone, full scale at 0.320 V at typical. Mac row 5.00 mV worst at fs_hot (limit 15 mV).
    * - 6
      - The reset recharge of out through tap, mux and S_pre took most of the reset time.
      - moderate
@@ -49,12 +49,12 @@ Plan review
      - The CPU time of the benches had no count and overran the 30-minute aim.
      - moderate
      - A count of periods for every bench, four parallel random sets, and an offset code computed from one measured step and confirmed by one run.
-     - The whole sign-off run took 15 minutes of spec simulation on 8 cores, with the mismatch rows of the latch.
+     - The whole sign-off run took 16 minutes of spec simulation on 8 cores, with the mismatch rows of the latch.
    * - 8
      - Replica stack headroom at slow_cold depends on device lengths.
      - open in the plan
      - Rc and its replica device at 2 um, so their thresholds are low.
-     - ``make bias-op`` (slow_cold, 1.08 V, schematic): vrc 230 mV below vdd (budget 150 mV), replica source 69 mV clear of triode, tail 63 mV clear.
+     - ``make bias-op`` (slow_cold, 1.08 V, schematic): vrc 234 mV below vdd (budget 150 mV), replica source 74 mV clear of triode, tail 63 mV clear.
 
 Second review of the plan
 -------------------------
@@ -72,7 +72,7 @@ Second review of the plan
      - A settling bench that takes its final value at the end of the compute phase hides an output still moving there.
      - fixed
      - The settling bench holds clk low for 310 ns after the step, takes the final value 305 ns after the clk fall and measures from that fall.
-     - Settling row: 24.4 ns worst at fast_hot (extracted core). The measurement has known-answer decks (exponential and ringing steps).
+     - Settling row: 24.5 ns worst at fast_hot (extracted core). The measurement has known-answer decks (exponential and ringing steps).
    * - 2
      - Phase margin, its spread and settling are binding on the extracted core, and no configuration judges them there.
      - fixed
@@ -116,8 +116,8 @@ The first transistor cut met every row on nominal devices. Read as a whole, its 
    * - 2
      - The compensation zero sat near 0.8 gm1/Cc, so with all weights zero the loop gain above it levelled off above one.
      - serious
-     - Rc and M9 as two 3.1u/2u units each and M6 as five 4u/1u units. The zero_ratio bench prints 1/(gm1 (Rc - 1/gm6)) from the operating point of the extracted core, and bias_op prints it for the schematic.
-     - Row zero_placement: 1.08 (slow_cold) to 1.24 (fast_hot) on the extracted core (limit 1.0 to 1.4). ``make bias-op``: 1.10 at slow_cold on the schematic.
+     - Rc and M9 as two 3.25u/2u units each and M6 as five 4u/1u units. The zero_ratio bench prints 1/(gm1 (Rc - 1/gm6)) from the operating point of the extracted core, and bias_op prints it for the schematic.
+     - Row zero_placement: 1.10 (slow_cold) to 1.26 (fast_hot) on the extracted core (limit 1.0 to 1.4). Row zero_mismatch: 1.03 to 1.33 over 16 seeds at slow_cold and fast_hot. ``make bias-op``: 1.12 at slow_cold on the schematic.
    * - 3
      - The loop benches left the latch off out, so the loop was not broken with the whole closed-loop load.
      - moderate
@@ -155,28 +155,28 @@ Each block's shortest bench was run once at the crossings of the specification's
      - fast_hot_slow_passives
      - Limit
    * - loopgain, phase margin (deg)
-     - 62.3
-     - 59.4
-     - 57.1
-     - 65.1
+     - 62.1
+     - 59.2
+     - 56.8
+     - 64.8
      - at least 55
    * - loopgain_reset, phase margin (deg)
-     - 53.6
-     - 46.1
-     - 47.3
-     - 53.4
+     - 53.5
+     - 46.0
+     - 47.2
+     - 53.3
      - at least 45
    * - settling (ns)
-     - 23.5
-     - 24.7
-     - 22.8
-     - 24.5
+     - 23.7
+     - 24.9
+     - 23.0
+     - 24.8
      - at most 60
    * - zero_ratio (x gm1/Cc)
-     - 1.08
-     - 1.22
-     - 1.08
-     - 1.24
+     - 1.10
+     - 1.25
+     - 1.10
+     - 1.26
      - 1.0 to 1.4
    * - switch_ron, S_cmp worst (kOhm)
      - 1.83
@@ -233,7 +233,7 @@ Each block's shortest bench was run once at the crossings of the specification's
      - 0
      - 0
 
-The least margin is the compute-phase phase margin at slow_cold_fast_passives, 2.1 degrees above the specification's 55 degrees, because the bcs cap_cmim lowers Cc and raises the crossover while the slow second stage keeps its pole. The reset loop at fast_hot_low_supply keeps 1.1 degrees.
+The least margin is the compute-phase phase margin at slow_cold_fast_passives, 1.8 degrees above the specification's 55 degrees, because the bcs cap_cmim lowers Cc and raises the crossover while the slow second stage keeps its pole. The reset loop at fast_hot_low_supply keeps 1.0 degree. The four loop benches and zero_ratio were run again at every crossing after Rc and M9 were widened to 3.25u/2u, and the figures above are from that run.
 
 Mismatch
 --------
@@ -251,11 +251,15 @@ These rows of the project's own run with fixed seeds in the sign-off, on the sho
    * - offset (the specification's)
      - output offset after trim, 16 seeds at typical over 0 to 85 C
      - at most 2 mV
-     - 0.67 mV worst, 1.33 mV of margin (extracted core)
+     - 0.77 mV worst, 1.23 mV of margin (extracted core)
    * - loop_mismatch
      - compute-phase phase margin, 16 seeds at typical
      - at least 55 deg
-     - 61.7 to 63.7 deg, 6.7 deg of margin (extracted core)
+     - 61.4 to 63.1 deg, 6.4 deg of margin (extracted core)
+   * - zero_mismatch
+     - lead zero over gm1/Cc from the operating point, 16 seeds at slow_cold and fast_hot
+     - 1.0 to 1.4
+     - 1.03 (slow_cold) to 1.33 (fast_hot), 0.03 of margin at the low bound (extracted core)
    * - weight_cell_mismatch
      - a write of each value and a hold through compute periods, 16 seeds at sf_cold and fs_hot
      - no cell in error

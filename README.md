@@ -40,16 +40,16 @@ The figures below come from the sign-off run of 2026-12-25 (`signoff run signoff
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Phase margin, compute phase | at least 55 deg | 59.7 deg | fast_hot | extracted core |
+| Phase margin, compute phase | at least 55 deg | 59.5 deg | fast_hot | extracted core |
 | Phase-margin spread over the five corners | at most 12 deg (stretch 8) | 2.6 deg | | extracted core |
-| Phase margin in reset | at least 45 deg | 47.3 deg | fast_hot | extracted core |
-| Settling to 3 mV of a 480 mV step | at most 60 ns (stretch 40) | 24.4 ns | fast_hot | extracted core |
-| INL, counts 0 to 16 | at most 7.5 mV | 3.17 mV | fast_hot | extracted core |
-| Offset after trim, 0 to 85 C, 16 seeds | at most 2 mV | 0.67 mV | typical, seed 5 | extracted core |
-| Offset before trim, 27 C, 16 seeds | reported | −1.15 to −1.35 mV | typical | extracted core |
+| Phase margin in reset | at least 45 deg | 47.2 deg | fast_hot | extracted core |
+| Settling to 3 mV of a 480 mV step | at most 60 ns (stretch 40) | 24.5 ns | fast_hot | extracted core |
+| INL, counts 0 to 16 | at most 7.5 mV | 3.23 mV | fs_hot | extracted core |
+| Offset after trim, 0 to 85 C, 16 seeds | at most 2 mV | 0.77 mV | typical, seed 5 | extracted core |
+| Offset before trim, 27 C, 16 seeds | reported | −1.16 to −1.35 mV | typical | extracted core |
 | Compute-mode power | at most 0.35 mW | 0.132 mW | typical | extracted core |
 | Output error, random weights and inputs | at most 15 mV | 1.02 mV | typical, pattern set 3 | extracted core |
-| Output error, written weights and directed counts | at most 15 mV | 4.48 mV | fs_hot | extracted core |
+| Output error, written weights and directed counts | at most 15 mV | 5.00 mV | fs_hot | extracted core |
 | Wrong self-test decisions | 0 | 0 | every corner | extracted core |
 | Model against transistors | at most 5 mV | open | the model is not built yet | |
 | Sequencer bench, reset test, flow | | open | the sequencer is not built yet | |
@@ -58,21 +58,22 @@ Rows of the project's own, from the same run:
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Lead zero over gm1/Cc | 1.0 to 1.4 | 1.08 to 1.24 | slow_cold to fast_hot | extracted core |
-| Phase margin, compute phase, 16 seeds | at least 55 deg | 61.7 deg | typical, seed 15 | extracted core |
+| Lead zero over gm1/Cc | 1.0 to 1.4 | 1.10 to 1.26 | slow_cold to fast_hot | extracted core |
+| Lead zero over gm1/Cc, 16 seeds | 1.0 to 1.4 | 1.03 to 1.33 | slow_cold seed 9 to fast_hot | extracted core |
+| Phase margin, compute phase, 16 seeds | at least 55 deg | 61.4 deg | typical, seed 14 | extracted core |
 | Weight cells in error after write and hold, 16 seeds | 0 | 0 | sf_cold and fs_hot | schematic |
 | Self-test latch, wrong decisions 10 mV about each window threshold, 16 seeds | 0 | 0 | slow_cold and fast_hot | schematic |
 | Self-test latch offset sigma at 0.32, 0.56 and 0.80 V, 16 seeds | at most 2 mV | 1.61 mV | 0.32 V, slow_cold | schematic |
 
-The drawn core alone is judged by `signoff run signoff/opamp.toml`: DRC with no error, an LVS match, an area of 1011.5 um2 and a compute-phase phase margin of the core in its feedback network of 59.7 deg at worst, at fast_hot (core_loopgain, extracted core). Its verdict is SIGNOFF PASS.
+The drawn core alone is judged by `signoff run signoff/opamp.toml`: DRC with no error, an LVS match, an area of 1016.1 um2 and a compute-phase phase margin of the core in its feedback network of 59.5 deg at worst, at fast_hot (core_loopgain, extracted core). Its verdict is SIGNOFF PASS.
 
 ![op-amp core](doc/opamp_layout.png)
 
 The picture is made from the built GDS by `make picture`. The input pair sits in two rows of four 4u/1u units (ABBA over BAAB) with end dummies, under the row of 5u/1u bias units. Cc fills the right half, and the Rc and M9 units (Rc, M9, M9, Rc), the mirror and the second stage with M10 beside M6 lie below it.
 
-The trim reaches -8.0 mV at code 0 and +7.5 mV at code 31 in steps of 0.5 mV, since five bits give 32 levels about code 16.
+By design the trim reaches -8.0 mV at code 0 and +7.5 mV at code 31 in nominal steps of 0.5 mV, since five bits give 32 levels about code 16.
 
-The verdict of the column's run is SIGNOFF OPEN: every transistor row is met on the extracted core, and the open items are listed in signoff/pending (the model, the test sequencer and its flow, and the faults that come with them). The whole CI run took 15 min 52 s (952 s) on 8 cores on 2026-12-25, from a clean clone with an empty HOME.
+The verdict of the column's run is SIGNOFF OPEN: every transistor row is met on the extracted core, and the open items are listed in signoff/pending (the model, the test sequencer and its flow, and the faults that come with them). The whole CI run took 16 min 48 s (1008 s) on 8 cores on 2026-12-25, from a clean clone with an empty HOME.
 
 ## Getting started
 
