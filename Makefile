@@ -5,10 +5,11 @@ CROSSINGS := slow_cold fast_hot_low_supply slow_cold_fast_passives fast_hot_slow
 CROSSING_BENCHES := zero_ratio loopgain loopgain_reset settling switch_ron trim_taps reset_recharge \
 	phase_gen latch latch_window column_slice control_logic
 
-.PHONY: test unit layout rules picture signoff column stimulus crossings design-review-runs \
-	switch-ron latch-decisions latch-mismatch ladder-taps reset-recharge bias-op
+.PHONY: test unit layout rules picture logic signoff column stimulus crossings design-review-runs \
+	switch-ron latch-decisions latch-mismatch ladder-taps reset-recharge bias-op model-records \
+	plots noise
 
-test: unit layout rules signoff
+test: unit layout rules logic signoff
 
 unit:
 	tclsh tests/all.tcl
@@ -25,6 +26,11 @@ rules: layout
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/opamp.gds doc/opamp_layout.png
+
+# the model and the sequencer read cleanly before any bench builds them
+logic:
+	verilator --lint-only --timing -Wall -Wno-DECLFILENAME model/column_model.sv
+	verilator --lint-only -Wall rtl/sequencer.sv
 
 # only SIGNOFF PASS is signed off; OPEN means every failure is in signoff/pending
 signoff:
@@ -76,3 +82,16 @@ reset-recharge:
 
 bias-op:
 	$(SIM) bias_op --corner slow_cold --schematic
+
+# the model's records too long for the sign-off, at the typical corner's parameters
+model-records:
+	$(SIM) model --corner typical --out build/model_typical
+	tclsh benches/model_records.tcl build/model_typical/spec/model/typical/command.log build/model_records
+
+# the datasheet's pictures in doc/, drawn from fresh inl, loopgain and settling runs
+plots:
+	tclsh doc/plots.tcl
+
+# compute-phase output noise and the kT/C estimates at every corner, an estimate from .noise
+noise:
+	$(SIM) noise --corner typical,slow_cold,fast_hot,sf_cold,fs_hot -j 2

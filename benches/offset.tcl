@@ -3,6 +3,10 @@ source [file join $root benches trim.tcl]
 
 set period 100e-9
 set sample_time 98e-9
+
+# The first conversion after the operating point sits up to 3 mV off every later one,
+# so each run starts with one conversion that is not measured.
+set warmup 1
 set edge 0.2e-9
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
@@ -22,8 +26,9 @@ proc level {code bit} {
 
 # the deck: weights written to one through wl_all, no row input, trim switched after the first sample
 proc write_deck {path title first_code second_code periods temperatures} {
-    global root vdd period sample_time edge
-    set stop [expr {$periods * $period}]
+    global root vdd period sample_time edge warmup
+    set stop [expr {($warmup + $periods) * $period}]
+    set switch [expr {$warmup * $period + 50e-9}]
     set lines [list $title]
     lappend lines ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"
     lappend lines ".include circuits/column.sp" ".include benches/include/bench_sources.sp" \
@@ -41,7 +46,7 @@ proc write_deck {path title first_code second_code periods temperatures} {
     for {set bit 0} {$bit < 5} {incr bit} {
         set a [level $first_code $bit]
         set b [level $second_code $bit]
-        lappend lines "vtrim$bit trim$bit 0 pwl(0 $a 50n $a [expr {50e-9 + $edge}] $b)"
+        lappend lines "vtrim$bit trim$bit 0 pwl(0 $a $switch $a [expr {$switch + $edge}] $b)"
     }
     lappend lines "vthlo vth_lo 0 0.5" "vthhi vth_hi 0 0.5"
 
@@ -58,7 +63,7 @@ proc write_deck {path title first_code second_code periods temperatures} {
     foreach temperature $temperatures {
         lappend lines "option temp=$temperature" "tran 0.5n $stop"
         for {set index 0} {$index < $periods} {incr index} {
-            set time [expr {$index * $period + $sample_time}]
+            set time [expr {($warmup + $index) * $period + $sample_time}]
             lappend lines "let out_t${temperature}_p$index = 0" \
                 "meas tran out_t${temperature}_p$index find v(out) at=$time"
         }

@@ -6,6 +6,11 @@ namespace eval trim {
     variable nominal_step_mv 0.5
 }
 
+# a plain decimal, since Tcl also takes inf, nan and hexadecimal as doubles
+proc trim::is_number {value} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
+}
+
 # figures printed by a deck as "name = number"
 proc trim::read_figures {path} {
     if {![file readable $path]} {
@@ -20,7 +25,7 @@ proc trim::read_figures {path} {
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
             continue
         }
-        if {![string is double -strict $value]} {
+        if {![trim::is_number $value]} {
             error "figure $name has no number: '$value'"
         }
         dict set figures $name $value

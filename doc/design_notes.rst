@@ -81,3 +81,18 @@ Rc units over the upper tie strip
 Schematic fault that no longer reached the core
    Cause: the first planted circuit fault joined the gate of Rc to nr in circuits/opamp.sp, but with the drawn core in the configuration every column bench simulates the extracted core, so the patch no longer changed what was judged. Fix: the circuit fault now shortens the nmos of S_cmp in circuits/integrator.sp, which stays schematic, and the phase-margin row at slow_cold catches it. The layout fault moves a drain of the input pair in the layout script, and LVS catches it.
 
+
+First conversion after the operating point
+   Cause: every bench starts from a DC operating point in the reset phase, and the first conversion after it lies 1.3 mV (typical) to 3.3 mV (fs_hot) away from every later conversion with the same inputs, whether or not the weights are written in its reset (five-conversion decks at typical and fs_hot, schematic with the extracted core, 2026-12-25). The model's first cut took its offset and first-row step from that conversion, which read the row step as 28.8 mV at typical and 32.7 mV at fs_hot and left 3.2 mV between model and transistors at count 1. The offset bench also judged that conversion, so its 0.77 mV after trim was a start-up figure. Fix: the model's parameter run, its transistor sweep and both offset decks start with one conversion that is not measured. The model's worst difference fell to 0.24 mV at typical, 0.43 mV at slow_cold and 1.15 mV at fs_hot (model bench runs of 2026-12-25), and the offset after trim rose to 1.93 mV worst, at 85 C, against the limit of 2 mV (offset run at typical, 16 seeds), because the 27 C trim cannot follow the drift of the finite-gain error to 85 C.
+
+Model parameters from one history
+   Cause: the column's output depends slightly on the previous conversion. Count 1 after a full-scale conversion and count 1 after count 1 differ by 0.8 mV at typical and by 2.0 mV, with the other sign, at fs_hot, so a first-order reset residue in the model cannot stand for it. Fix: the parameter run meets each count after the neighbour that the sweep gives it (0, 1, then 16 after 1 for the settling time constant, then 15 and 16 for the gain error), and the model keeps no history term.
+
+Stock flow timed a symmetric clock
+   Cause: after global routing the stock flow writes its own SDC with the clock rebuilt without its waveform, so every later step, 6_report.json included, timed clk as 50 ns high. On a trial design the flow read 38.9 ns of setup slack where the 30 ns high time leaves 18.9 ns. Fix: rtl/flow/restore_clock.tcl reads the design's constraints again before that SDC is written, and the flow's own slacks now agree with the corner slacks that the flow bench reads from 6_final.odb (9.495 ns setup, 0.117 ns hold, flow run of 2026-12-25).
+
+Test raced the phase generator's toggle
+   Cause: the sequencer's flops take the falling edge of clk, and the phase generator's toggle samples test through a latch that closes at that same fall. A test rising within the latch's hold window would set the toggle at once, so the first rise after test would strobe an output that was never reset. Fix: the constraints ask test, pattern and thr_sel to move at least 1 ns after the clk fall, and the flow pads them with delay cells (test arrives 1.24 ns after the fall at the fast corner, 0.24 ns of hold slack).
+
+Numbers that Tcl takes for doubles
+   Cause: `string is double` accepts inf, nan and hexadecimal, so a figure printed as nan or an unconstrained slack printed as INF would have read as a number. Fix: the figure readers of the benches and the flow accept plain decimals only, with tests for nan, inf and INF.

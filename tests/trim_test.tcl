@@ -65,6 +65,14 @@ test figures-garbled {a figure with a garbled number is refused} -body {
     trim::read_figures [file join $cases offset_log_garbled.txt]
 } -returnCodes error -match glob -result {figure out_code0 has no number*}
 
+test figures-nan {a figure printed as nan is refused} -body {
+    trim::read_figures [file join $cases offset_log_nan.txt]
+} -returnCodes error -match glob -result {figure out_code0 has no number*}
+
+test figures-inf {a figure printed as inf is refused} -body {
+    trim::read_figures [file join $cases offset_log_inf.txt]
+} -returnCodes error -match glob -result {figure out_code16 has no number*}
+
 test figures-absent {a log without the figure is refused} -body {
     trim::require [trim::read_figures [file join $cases offset_log_cut.txt]] out_code0
 } -returnCodes error -result {figure out_code0 is missing}

@@ -1,15 +1,17 @@
 .control
 save out
-tran 0.5n 1.7u
+tran 0.5n 1.8u
 let samples = vector(17)
 let count = 0
 let failed = 0
 while count lt 17
-  let sample_time = count*100n + 98n
+  * count 0 is the second conversion, since the first after the operating point is left out
+  let sample_time = count*100n + 198n
   let sample = 0
   meas tran sample find v(out) at=$&sample_time
   if sample gt 0
     let samples[count] = sample
+    echo "inl_point count $&count output $&sample"
   else
     let failed = 1
   end

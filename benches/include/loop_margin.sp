@@ -32,6 +32,16 @@ foreach weight 1 0
     let loop_db = db(loop)
     let loop_deg = 180/pi*cph(loop)
 
+    * bode data, one line a frequency
+    let point = 0
+    while point lt length(loop_db)
+      let point_hz = real(frequency[point])
+      let point_db = loop_db[point]
+      let point_deg = loop_deg[point]
+      echo "loop_point weight $weight level $&level hz $&point_hz db $&point_db deg $&point_deg"
+      let point = point + 1
+    end
+
     * a failed measure keeps its old value, so each one starts from zero
     let fc = 0
     meas ac fc when loop_db = 0 fall = 1

@@ -19,4 +19,14 @@ if last_upper gt 0
   echo "settling_ns = $&settling_ns"
 end
 echo "step_mv = $&step_mv"
+
+* waveform and band for the plots
+let point = 0
+while point lt length(time)
+  let point_s = time[point]
+  let point_v = v(out)[point]
+  echo "settling_point time $&point_s output $&point_v"
+  let point = point + 1
+end
+echo "settling_band final $&final"
 .endc
