@@ -33,13 +33,18 @@ logic:
 	verilator --lint-only -Wall rtl/sequencer.sv
 
 # only SIGNOFF PASS is signed off; OPEN means every failure is in signoff/pending
+# The configurations run side by side, each into its own log, which is printed when all are done.
 signoff:
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		signoff run $$config | tee build/signoff-$$name.log; \
-		tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
-	done
+		signoff run $$config > build/signoff-$$name.log 2>&1 & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		cat build/signoff-$$name.log; \
+		tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; exit $$status
 
 # the whole column at typical: each conversion's count and output
 column:

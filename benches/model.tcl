@@ -76,18 +76,67 @@ proc extract {script} {
     return $value
 }
 
+# The transistor sweep runs in three parts side by side. Each part starts with a
+# conversion that is not measured, at the count ahead of its first, so every count
+# follows the same neighbour as in one long sweep.
+set sweep_parts {{0 5} {6 11} {12 16}}
+
+proc write_sweep {name first last} {
+    global work
+    set periods [expr {$last - $first + 2}]
+    set lines [list "row-count sweep $first to $last" \
+        ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)" \
+        ".include circuits/column.sp" ".include benches/include/bench_sources.sp" \
+        ".include benches/include/column_fixture.sp" ".option method=gear reltol=1e-4"]
+
+    # weights written to one, then row r on from the period that counts r + 1
+    lappend lines "vwl_all wl_all 0 pwl(0 0 2n 0 2.2n {vdd} 10n {vdd} 10.2n 0)"
+    for {set row 0} {$row < 16} {incr row} {
+        set period [expr {$row + 2 - $first}]
+        if {$period <= 0} {
+            lappend lines "vx$row x$row 0 {vdd}"
+        } else {
+            set time [expr {$period * 100 + 10}]
+            lappend lines "vx$row x$row 0 pwl(0 0 ${time}n 0 ${time}.2n {vdd})"
+        }
+    }
+    lappend lines "vlow low 0 0" "vtrimhigh trimhigh 0 {vdd}" "vthlo vth_lo 0 0.5" "vthhi vth_hi 0 0.5" \
+        "vclk clk 0 pulse({vdd} 0 30n 0.2n 0.2n 69.8n 100n)"
+
+    set ports "clk"
+    for {set row 0} {$row < 16} {incr row} { append ports " x$row" }
+    append ports [string repeat " low" 16]
+    append ports " low low low low low low trimhigh low low low wl_all low vth_lo vth_hi out decision vdd"
+    lappend lines "xfixture $ports column_fixture"
+
+    lappend lines ".control" "save out" "tran 0.5n [expr {$periods * 100}]n"
+    for {set count $first} {$count <= $last} {incr count} {
+        set time [expr {($count - $first + 1) * 100 + 98}]
+        lappend lines "let out_count_$count = -1" "meas tran out_count_$count find v(out) at=${time}n" \
+            "if out_count_$count gt 0" "  echo \"out_count_$count = \$&out_count_$count\"" "end"
+    }
+    lappend lines ".endc" ".end"
+
+    set channel [open [file join $work $name.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
 # block runs, the transistor sweep and the model's build, side by side
 write_deck column "column parameters: counts 0, 1, 16, 15 and 16" benches/model/column_parameters.sp
 write_deck ladder "trim ladder at codes 16 and 0" benches/model/ladder_parameters.sp
-write_deck sweep "row-count sweep 0 to 16" benches/model/sweep.sp
 
 set build [file join $work model_build]
 set runs [list \
     [start column [list ngspice -b [file join $work column.sp]]] \
-    [start ladder [list ngspice -b [file join $work ladder.sp]]] \
-    [start sweep [list ngspice -b [file join $work sweep.sp]]] \
-    [start build [list verilator --binary --timing -Wall -Wno-DECLFILENAME -Wno-PINCONNECTEMPTY \
-        --top-module sweep_bench -Mdir $build model/column_model.sv model/sweep_bench.sv]]]
+    [start ladder [list ngspice -b [file join $work ladder.sp]]]]
+foreach part $sweep_parts {
+    lassign $part first last
+    write_sweep sweep_$first $first $last
+    lappend runs [start sweep_$first [list ngspice -b [file join $work sweep_$first.sp]]]
+}
+lappend runs [start build [list verilator --binary --timing -Wall -Wno-DECLFILENAME -Wno-PINCONNECTEMPTY \
+    --top-module sweep_bench -Mdir $build model/column_model.sv model/sweep_bench.sv]]
 set logs [dict create]
 foreach run $runs {
     dict set logs [lindex $run 0] [finish $run]
@@ -119,10 +168,16 @@ set model [extract {model_parameters::read_sweep [read $channel]}]
 close $channel
 
 # the transistors' sweep
-set sweep [figures [dict get $logs sweep]]
 set transistors {}
-for {set count 0} {$count <= 16} {incr count} {
-    lappend transistors [figure $sweep out_count_$count]
+foreach part $sweep_parts {
+    lassign $part first last
+    set sweep [figures [dict get $logs sweep_$first]]
+    for {set count $first} {$count <= $last} {incr count} {
+        lappend transistors [figure $sweep out_count_$count]
+    }
+}
+if {[llength $transistors] != 17} {
+    fail "the sweep's parts give [llength $transistors] counts, not 17"
 }
 
 lassign [extract {model_parameters::worst_difference $model $transistors}] worst where

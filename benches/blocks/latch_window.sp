@@ -42,7 +42,7 @@ cdecision decision 0 10f
 
 .control
 save vdd strobe decision i(vlatch)
-tran 0.1n 1316n
+tran 0.2n 1316n
 
 * each decision is read 25 ns after its strobe rises, as the column bench reads it
 * the expected levels alternate, so a decision that was not made reads wrong
