@@ -1,7 +1,7 @@
 Design review
 =============
 
-The column plan was reviewed before any circuit was designed, and the findings below were fixed in the plan. A second set of cases was raised against the plan later and checked against the first transistor cut, and the first transistor cut was then read as a whole, which gave six repairs. Each finding has the test or run that covers it. The op-amp core is the extracted layout in every column bench, and every other block is its schematic. Results come from the runs given in the last column, all of 2026-12-25: the whole sign-off run (``signoff run signoff/wheelsum.toml``), the crossing runs (``make crossings``) and the short runs kept as make targets.
+The column plan was reviewed before any circuit was designed, and the findings below were fixed in the plan. A second set of cases was raised against the plan later and checked against the first transistor cut, and the first transistor cut was then read as a whole, which gave six repairs. Each finding has the test or run that covers it. The op-amp core is the extracted layout in every column bench, and every other block is its schematic. Results come from the runs given in the last column, all of 2026-12-25: the whole sign-off run (``signoff run signoff/wheelsum.toml``, in the clean-clone CI run of commit 627f4da for the model, sequencer, flow, offset and INL figures), the crossing runs (``make crossings``) and the short runs kept as make targets.
 
 Plan review
 -----------
@@ -19,7 +19,7 @@ Plan review
      - A trim ladder hung from the reset level on a constant current moves with the rsil temperature coefficient, about 2 mV over 27 to 85 C at a high code.
      - serious
      - Ratiometric ladder of 32 equal rsil units between vrst_hi and vrst_lo, so every tap is a ratio of units.
-     - Offset row over 0, 27 and 85 C on 16 seeds: 0.77 mV worst after trim (limit 2 mV, extracted core). ``make ladder-taps`` (schematic, runs of 2026-12-25 at typical at 0 and 85 C, and at slow_cold and fast_hot): the tap moves against the divider ratio by at most 0.85 uV at typical and 1.30 uV at fast_hot (code 16), at codes 0, 16 and 31.
+     - Offset row over 0, 27 and 85 C on 16 seeds: 1.93 mV worst after trim, at 85 C (limit 2 mV, extracted core, first conversion left out, see finding 11). ``make ladder-taps`` (schematic, runs of 2026-12-25 at typical at 0 and 85 C, and at slow_cold and fast_hot): the tap moves against the divider ratio by at most 0.85 uV at typical and 1.30 uV at fast_hot (code 16), at codes 0, 16 and 31.
    * - 2
      - S_cmp passing 0.56 V at slow_cold, 1.08 V is tens of kOhm with short devices, a pole near the crossover, and the loop was judged only at 0.32 and 0.8 V.
      - serious
@@ -251,7 +251,7 @@ These rows of the project's own run with fixed seeds in the sign-off, on the sho
    * - offset (the specification's)
      - output offset after trim, 16 seeds at typical over 0 to 85 C
      - at most 2 mV
-     - 0.77 mV worst, 1.23 mV of margin (extracted core)
+     - 1.93 mV worst (seed 1 at 85 C), 0.07 mV of margin, with the first conversion after the operating point left out (extracted core)
    * - loop_mismatch
      - compute-phase phase margin, 16 seeds at typical
      - at least 55 deg
@@ -272,3 +272,48 @@ These rows of the project's own run with fixed seeds in the sign-off, on the sho
      - trip point at 0.32, 0.56 and 0.80 V, 16 seeds at slow_cold and fast_hot
      - sigma at most 2 mV
      - sigma 1.61, 1.09 and 1.25 mV worst, 0.39 mV of margin at 0.32 V and slow_cold (schematic)
+
+Review of the model, the sequencer and the flow
+-----------------------------------------------
+
+The model, the sequencer and its flow were read against the column's netlists and the phase generator, and each case below was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 11
+     - The benches start from a DC operating point, and the first conversion after it lies 1.3 mV (typical) to 3.3 mV (fs_hot) from every later one. A model fitted to it reads the row step as 32.7 mV at fs_hot, and the offset bench judged a start-up figure.
+     - serious
+     - The model's runs and both offset decks leave the first conversion out.
+     - Model bench in the sign-off run of the clean-clone CI run of 2026-12-25: the worst difference between model and transistors is 0.22 to 1.43 mV over the five corners (fs_hot worst, limit 5 mV), and the planted fault with one row wired to its neighbour's input raises it to 29.0 to 30.0 mV. Offset after trim, 16 seeds at typical over 0 to 85 C: 1.93 mV worst at 85 C (limit 2 mV), and -0.17 to +0.30 mV before trim at 27 C, where the first conversion had read -1.16 to -1.35 mV (extracted core).
+   * - 12
+     - The tester may take many microseconds to settle the thresholds. A sequencer that raised test as soon as it asked would strobe against the previous pattern's thresholds.
+     - serious
+     - Four-phase handshake: thr_req names the pattern, test and thr_sel wait for thr_ready through two flops, and the next request waits for thr_ready to fall.
+     - sequencer bench: thresholds ready after 50 us gives a correct pass, the handshake checker counts no error, and no strobe or test step comes before thr_ready (failures = 0 in the same sign-off run, and 18 failed checks with the planted fault that expects the wrong value against the low threshold).
+   * - 13
+     - The toggle rule: the first clk rise after test resets and the second strobes. A sequencer that read the decision after the first rise, or changed test, pattern or thr_sel while clk is high, would judge an output that was never reset or move the rows within a conversion.
+     - serious
+     - Every sequencer flop takes the clk fall. Each threshold gets its own reset and strobe, and the decision is read at the fall after the strobing rise.
+     - sequencer bench: no output moved while clk was high, and a good column passes while stuck decisions, a 20 mV offset and a 4 percent gain error fail (failures = 0 in the same sign-off run, and 18 failed checks with the planted fault that expects the wrong value against the low threshold). On scratch copies, stepping on the rising edge gave 134 failed checks and reading the high threshold one fall early gave 14.
+   * - 14
+     - test from a falling-edge flop moves just after the clk fall, when the phase generator's toggle latch closes, so a fast path could set the toggle at once.
+     - moderate
+     - The constraints ask test, pattern and thr_sel to move at least 1 ns after the fall, and the stock flow pads them.
+     - flow bench: hold slack 0.117 ns worst, at the fast corner, with 151 cells and no routing violation, in the same sign-off run. test reaches the column 1.24 ns after the fall at the fast corner.
+   * - 15
+     - The stock flow's own SDC after global routing drops the 30 ns high time, so its later steps timed a 50 ns high phase and overstated setup slack by 20 ns on a trial design.
+     - moderate
+     - A global-route hook reads the design's constraints again, and the flow bench reads each corner's slack from 6_final.odb itself.
+     - flow bench: the flow's own slacks agree with the corner slacks to 1 ps. tests/flow_reports_test.tcl (20 cases).
+   * - 16
+     - A tester reset in the middle of a test must leave no state behind, and no output may be unknown after reset.
+     - moderate
+     - rst_n clears every flop at once and is released on a clk fall through two flops.
+     - sequencer bench: a reset during the half pattern clears the outputs and the next start passes. sequencer_reset in Icarus: unknown_outputs = 0 over five checks from 1 ns after rst_n falls to 24 clk periods after release.

@@ -1,0 +1,425 @@
+Wheelsum compute-in-memory column
+=================================
+
+Wheelsum is one column of a charge-domain compute-in-memory array on IHP SG13G2. Each of its sixteen rows holds a weight bit in an 8T cell, and a row whose weight and input are both one steps the bottom plate of a 20 fF cap_cmim unit from ground to vref (0.6 V). A charge integrator with a 400 fF feedback capacitor sums the charge, so every counted row lowers the output by 30 mV, from the reset level of 0.8 V to 0.32 V at full scale, at 10 MS/s into a 200 fF sampling load.
+
+The integrator is a two-stage Miller op-amp with a PMOS input pair. Its lead resistor Rc is a triode sg13_lv NMOS whose gate comes from a replica stack, so Rc times the second stage's gm is a ratio of sizes and currents and the left-half-plane zero stays near 1.2 times the unity-gain frequency over process and temperature. The op-amp core, with Rc, Cc and the replica, is drawn in KLayout from the kit's device cells, with the input pair and the Rc replica in common-centroid rows. A 5-bit ratiometric rsil ladder sets the reset level and so trims the offset, and a self-test mode compares zero, half and full-scale patterns with window thresholds in a StrongARM latch. A SystemVerilog sequencer runs the self-test for a production tester.
+
+.. image:: opamp_layout.png
+   :alt: drawn op-amp core
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - vref
+     - reference
+     - row step, 0.6 V
+   * - vcm
+     - reference
+     - summing-node level, 0.3 V
+   * - vrst_hi, vrst_lo
+     - reference
+     - ends of the trim ladder, 0.808 V and 0.792 V
+   * - ibias
+     - bias
+     - 10 uA drawn from the pin by the tester, for the op-amp and its replica
+   * - clk
+     - input
+     - conversion clock, 10 MHz, high for 30 ns (reset) and low for 70 ns (compute)
+   * - x[15:0]
+     - input
+     - row inputs
+   * - wl[15:0], din, we
+     - input
+     - weight write: a cell takes din while its word line and we are high
+   * - trim[4:0]
+     - input
+     - offset trim code, 16 is the centre
+   * - test, pattern[1:0]
+     - input
+     - self-test mode and its row pattern
+   * - wl_all
+     - input
+     - writes ones into every cell, forcing din and the write enable
+   * - thr_sel
+     - input
+     - latch threshold, vth_lo when low and vth_hi when high
+   * - vth_lo, vth_hi
+     - reference
+     - window thresholds of the self-test
+   * - out
+     - output
+     - column output, 0.8 V less 30 mV a counted row, into a 200 fF load
+   * - decision
+     - output
+     - latch decision, high when out is above the selected threshold
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Range
+     - Corners judged
+   * - Supply
+     - 1.08 to 1.32 V
+     - 1.08, 1.2 and 1.32 V
+   * - Temperature
+     - 0 to 85 C
+     - 0, 27 and 85 C
+   * - Process
+     - tt, ss, ff, sf, fs
+     - typical, slow_cold, fast_hot, sf_cold, fs_hot
+   * - Sampling load on out
+     - 200 fF
+     - cap_cmim in every bench
+
+The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs rsil and cap_cmim), fast_hot (ff, 1.32 V, 85 C, bcs rsil and cap_cmim), sf_cold (sf, 1.08 V, 0 C) and fs_hot (fs, 1.08 V, 85 C). The benches feed the supply, references, clock and inputs through source impedances with 0.2 ns edges.
+
+Conversion
+----------
+
+A conversion takes one period of clk. The phase generator derives the switch phases with non-overlap gaps from its own inverter delays.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Edge
+     - Events
+   * - clk rises
+     - S_cmp opens, then S_rst and S_pre close and the row lines fall. The op-amp sits in unity feedback and the output plate of Cf is held at the ladder's tap.
+   * - clk falls
+     - S_rst opens, then S_pre, then S_cmp closes and the rows whose weight and input are one step to vref.
+   * - next clk rise
+     - the output has settled and is sampled by the load (the benches read it at 98 ns of the period).
+
+Row inputs and weights must change only while clk is high, when the row lines are low. The output is
+
+    out = 0.8 V + offset + (trim - 16) x 0.5 mV - 30 mV x count x (1 + gain error)
+
+where count is the number of rows whose weight and input are both one. Note that the first conversion after power-up is not valid: in simulation it lies 1.3 mV (typical) to 3.3 mV (fs_hot) from every later conversion with the same inputs, and every bench of the model and the offset leaves it out.
+
+.. image:: output_vs_count.png
+   :alt: output against row count at the five corners
+
+Trim
+----
+
+The ladder is 32 equal rsil units between vrst_hi and vrst_lo, so each tap is a ratio of units and the rsil temperature coefficient cancels. Code 16 gives 0.8 V. By design the trim reaches -8.0 mV at code 0 and +7.5 mV at code 31 in nominal steps of 0.5 mV, since five bits give 32 levels about code 16. The ladder alone, simulated at codes 16 and 0 in the model bench, gives a step of 0.4917 to 0.4937 mV over the five corners, a little under 0.5 mV because the references' 10 ohm source resistance carries the ladder's current (schematic, sign-off run below).
+
+Self-test
+---------
+
+In test mode the rows take their inputs from pattern[1:0] instead of x.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - pattern
+     - Rows
+     - Ideal output
+   * - 00
+     - none
+     - 0.800 V
+   * - 01
+     - rows 0 to 7
+     - 0.560 V
+   * - 10
+     - all sixteen
+     - 0.320 V
+   * - 11
+     - none (treated as 00)
+     - 0.800 V
+
+The tester sets vth_lo and vth_hi 15 mV either side of the pattern's ideal output. While test is high the phase generator skips every other reset, so that out holds its settled value through a whole period and the latch is strobed at the clk rise whose reset is skipped. A toggle that moves only at clk fall and is held cleared while test is low sets the order: the first clk rise after test goes high resets, the second strobes, and so on. The latch decides within 11 to 17 ns of the strobe and holds its decision until the next one. test, pattern and thr_sel must change only while clk is low, and at least 1 ns after the clk fall, because the toggle samples test through a latch that closes at that fall.
+
+Self-test sequencer
+-------------------
+
+rtl/sequencer.sv runs the self-test between the tester and the column. Every flop is clocked on the falling edge of clk, so its column outputs move only while clk is low, and the stock flow pads test, pattern and thr_sel to move at least 1 ns after the fall. start and thr_ready are synchronised by two flops. rst_n is asserted at once and released on a clk fall through two flops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - input
+     - the column's clk
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - start
+     - input
+     - a rising edge starts a test from idle or from a finished test, and is ignored while a test runs
+   * - thr_ready
+     - input
+     - the tester has set the thresholds of the requested pattern
+   * - decision
+     - input
+     - the column's decision
+   * - thr_req, thr_pattern[1:0]
+     - output
+     - threshold request and the pattern it names
+   * - test, pattern[1:0], thr_sel, wl_all
+     - output
+     - the column's self-test controls
+   * - done, pass
+     - output
+     - the result, held until the next start or reset
+
+A test runs as follows.
+
+1. wl_all is held high for one period with test low, which writes ones into every cell.
+2. For each of the zero, half and full-scale patterns, the sequencer waits for thr_ready to be low, raises thr_req with thr_pattern naming the pattern, and waits for thr_ready high. This four-phase handshake lets the tester take as long as it needs to settle the thresholds.
+3. It then raises test with thr_sel low. The next clk rise resets, the one after strobes, and the decision is read at the following clk fall. A good column is above vth_lo.
+4. thr_sel goes high, and after one more reset and strobe the decision is read again. A good column is below vth_hi.
+5. test, thr_sel and thr_req fall together, and the pattern steps on.
+6. After the full-scale pattern, done rises with pass high if all six decisions were as expected.
+
+Once thr_ready is seen, a pattern takes four clk periods, and the synchronisers add two or three periods each way.
+
+Results
+-------
+
+The figures below come from the sign-off run of the clean-clone CI run of 2026-12-25 (`signoff run signoff/wheelsum.toml`, commit 627f4da). In the rows marked extracted core, the op-amp is its extracted layout with wiring capacitance and every other block is its schematic with estimated wire loads. Rows marked model come from the real-number model in Verilator, and rows marked logic from the sequencer's own benches and its stock flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 14 16 18
+
+   * - Quantity
+     - Limit
+     - Result
+     - Where
+     - Source
+   * - Phase margin, compute phase
+     - at least 55 deg
+     - 59.5 deg
+     - fast_hot
+     - extracted core
+   * - Phase-margin spread over the five corners
+     - at most 12 deg
+     - 2.6 deg
+     - five corners
+     - extracted core
+   * - Phase margin in reset
+     - at least 45 deg
+     - 47.2 deg
+     - fast_hot
+     - extracted core
+   * - Settling to 3 mV of a 480 mV step
+     - at most 60 ns
+     - 24.5 ns
+     - fast_hot
+     - extracted core
+   * - INL, counts 0 to 16
+     - at most 7.5 mV
+     - 1.42 mV
+     - fs_hot
+     - extracted core
+   * - Offset after trim, 0 to 85 C, 16 seeds
+     - at most 2 mV
+     - 1.93 mV
+     - typical, seed 1, 85 C
+     - extracted core
+   * - Offset before trim, 27 C, 16 seeds
+     - reported
+     - -0.17 to +0.30 mV
+     - typical
+     - extracted core
+   * - Compute-mode power
+     - at most 0.35 mW
+     - 0.132 mW
+     - typical
+     - extracted core
+   * - Output error, random weights and inputs
+     - at most 15 mV
+     - 1.02 mV
+     - typical
+     - extracted core
+   * - Output error, written weights and directed counts
+     - at most 15 mV
+     - 5.00 mV
+     - fs_hot
+     - extracted core
+   * - Wrong self-test decisions
+     - 0
+     - 0
+     - every corner
+     - extracted core
+   * - Model against transistors, counts 0 to 16
+     - at most 5 mV
+     - 1.43 mV
+     - fs_hot
+     - model and extracted core
+   * - Failed checks of the sequencer bench
+     - 0
+     - 0
+     - one run
+     - logic, around the model
+   * - Sequencer outputs unknown after reset
+     - 0
+     - 0
+     - one run
+     - logic, Icarus
+   * - Routing and antenna violations of the sequencer
+     - 0
+     - 0
+     - one run
+     - logic, stock flow
+   * - Sequencer setup slack, 5 % derate
+     - at least 0
+     - 9.495 ns
+     - slow
+     - logic, stock flow
+   * - Sequencer hold slack, 5 % derate
+     - at least 0
+     - 0.117 ns
+     - fast
+     - logic, stock flow
+
+The offset after trim has 0.07 mV of margin at 85 C. The 27 C trim leaves at most 0.25 mV, and the rest is the drift of the finite-gain error from 27 to 85 C, since the op-amp's open-loop gain is 52 to 54 dB. The first conversion after power-up is left out of this figure and of the INL.
+
+.. image:: loop_gain.png
+   :alt: loop gain in the compute phase at fast_hot
+
+.. image:: settling.png
+   :alt: settling of the full-scale step at fast_hot
+
+The plots are drawn by doc/plots.tcl (``make plots``, run of 2026-12-25 on commit 627f4da) from fresh inl, loopgain and settling runs with the extracted core. The output against row count is shown at the five corners with each corner's deviation from its end-point line. The loop gain is the compute phase at fast_hot, the corner of the least margin, at out = 0.56 V for all weights one and all weights zero. The settling plot is the full-scale step at fast_hot.
+
+Model
+-----
+
+model/column_model.sv is a real-number model of the column with its pins (out, vth_lo and vth_hi as real levels). Its output follows the equation above with a first-order approach to the compute target and to the reset level, and it keeps the column's weight write, its wl_all write and the test-mode toggle. It builds in Verilator. The model bench (benches/model.tcl) simulates at each corner a six-conversion column run, from which it takes the offset, the first row's step, the gain error and the settling time constant, and the ladder alone at codes 16 and 0, from which it takes the trim step. The model then runs the row-count sweep 0 to 16 with those parameters, and a transistor run of the same sweep gives the worst difference.
+
+The model's parameters at each corner, from the block runs of the same sign-off run, and its worst difference from the transistor sweep:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Offset (mV)
+     - Row step (mV)
+     - Gain error (%)
+     - Time constant (ns)
+     - Trim step (mV)
+     - Worst difference (mV)
+   * - typical
+     - -0.03
+     - 29.935
+     - +0.23
+     - 4.79
+     - 0.4924
+     - 0.24 (count 8)
+   * - slow_cold
+     - -1.91
+     - 29.940
+     - -0.15
+     - 4.72
+     - 0.4927
+     - 0.52 (count 7)
+   * - fast_hot
+     - +0.91
+     - 29.876
+     - +0.55
+     - 4.74
+     - 0.4927
+     - 0.28 (count 9)
+   * - sf_cold
+     - +0.38
+     - 29.931
+     - +0.27
+     - 4.84
+     - 0.4917
+     - 0.22 (count 3)
+   * - fs_hot
+     - -5.05
+     - 29.767
+     - -0.21
+     - 1.95
+     - 0.4937
+     - 1.43 (count 7)
+
+The offset here is the untrimmed output at code 16 of the nominal devices. The time constant is a single-pole equivalent that reaches 1 % of a 450 mV step when the transistors last do, so at fs_hot, where the step slews and then settles quickly, it is shorter than at the other corners. The difference left is the column's own curvature (see the deviation panel of the plot of output against row count). With one row's input wired to its neighbour's pin in a copy of the column netlist, the difference rises to 29.0 to 30.0 mV at every corner, which the sign-off's planted fault shows.
+
+Records too long for the sign-off run on the model at the typical corner's parameters (``make model-records``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Record
+     - Result
+   * - 100000 conversions of random weights (rewritten row by row every 16 conversions) and random inputs, seed 1, against 0.8 V less 30 mV a counted row
+     - worst error 0.092 mV (count 12), rms error 0.053 mV
+   * - zero-row output at every trim code, against 0.8 V
+     - -7.91 mV at code 0, -0.03 mV at code 16, +7.36 mV at code 31, every step within 0.008 mV of 0.5 mV and rising
+
+These are figures of the model alone, run of 2026-12-25 with the parameters of the model bench at typical. The random record holds the model's linear equation to the ideal count, so its error is the offset and gain error of the parameters, and it shows that the weight writes and the settling carry nothing from one conversion into the next. The trim sweep gives the trim range as built with the ladder step of the transistors, -7.88 to +7.39 mV about code 16.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the output noise is an estimate from a .noise analysis of the compute phase (benches/noise.sp, ``make noise``, run of 2026-12-25 with the extracted core). The loop is closed at all weights one, the lowest feedback factor, with out held at 0.56 V by a DC-only path and the 200 fF load in place. The kT/C terms are computed, not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Output noise, 1 kHz to 10 GHz (uV rms)
+     - Input-referred density at 1 MHz (nV/sqrt(Hz))
+     - kT/C of the 200 fF load (uV rms)
+     - kT/C of Cf, 400 fF (uV rms)
+   * - typical
+     - 412.5
+     - 25.2
+     - 143.9
+     - 101.8
+   * - slow_cold
+     - 367.2
+     - 23.8
+     - 137.3
+     - 97.1
+   * - fast_hot
+     - 475.4
+     - 28.4
+     - 157.2
+     - 111.2
+   * - sf_cold
+     - 394.6
+     - 23.6
+     - 137.3
+     - 97.1
+   * - fs_hot
+     - 441.5
+     - 28.7
+     - 157.2
+     - 111.2
+
+The integrated figure includes the flicker noise below about 1 MHz, which the reset of every conversion partly removes, so it overstates the noise of a sampled output. Added in power to the kT/C of Cf's reset, the estimate is under 0.5 mV rms at every corner, below 2 % of one row's 30 mV step.
+
+Implementation of the sequencer
+-------------------------------
+
+The sequencer goes through the kit's stock OpenROAD flow for ihp-sg13g2 (rtl/flow/run_flow.tcl) with the column's clock, 100 ns with 30 ns high, slow and fast corners, and a 5 % derate on early and late paths. In the same sign-off run the flow gave 151 cells with no routing or antenna violation, a worst setup slack of 9.495 ns (slow corner, the decision input that arrives 20 ns after the clk rise and is taken at the fall) and a worst hold slack of 0.117 ns (fast corner). The flow's delay cells on test, pattern and thr_sel place them at least 1.24 ns after the clk fall at the fast corner, against the 1 ns that the column's toggle needs (OpenSTA on the routed design of a flow run of 2026-12-25). LVS of the sequencer's layout is not run, because the flow's LVS step does not run as installed.

@@ -33,10 +33,12 @@ The column is hand-written SPICE in sg13_lv MOS, rsil and cap_cmim, and runs fro
 | phase_generator | circuits/phase_generator.sp | non-overlapping phases and the test-mode toggle |
 | strongarm_latch | circuits/strongarm_latch.sp | dynamic preamplifier with nmos and pmos input pairs, a delayed StrongARM and an SR latch |
 | column | circuits/column.sp | the top, with the estimated wire loads of the nets still to be drawn |
+| column model | model/column_model.sv | real-number SystemVerilog model of the column, parameters from block runs at each corner |
+| sequencer | rtl/sequencer.sv, rtl/flow/ | self-test sequencer for the tester, and its stock OpenROAD flow on ihp-sg13g2 |
 
 ## Results
 
-The figures below come from the sign-off run of 2026-12-25 (`signoff run signoff/wheelsum.toml`, run by `make test` in a clean clone), at the corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 85 C), sf_cold (sf, 1.08 V, 0 C) and fs_hot (fs, 1.08 V, 85 C). In the rows marked extracted core, the op-amp is its extracted layout (with wiring capacitance) and every other block is its schematic. The rows marked schematic simulate blocks that are not drawn.
+The figures below come from the sign-off run of 2026-12-25 (`signoff run signoff/wheelsum.toml`, run by `make test` in a clean clone of commit 627f4da), at the corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 85 C), sf_cold (sf, 1.08 V, 0 C) and fs_hot (fs, 1.08 V, 85 C). In the rows marked extracted core, the op-amp is its extracted layout (with wiring capacitance) and every other block is its schematic. The rows marked schematic simulate blocks that are not drawn. Rows marked model come from the real-number model in Verilator against the column with the extracted core, and rows marked logic from the sequencer's Verilator bench, its Icarus reset test and its stock OpenROAD flow.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -44,15 +46,20 @@ The figures below come from the sign-off run of 2026-12-25 (`signoff run signoff
 | Phase-margin spread over the five corners | at most 12 deg (stretch 8) | 2.6 deg | | extracted core |
 | Phase margin in reset | at least 45 deg | 47.2 deg | fast_hot | extracted core |
 | Settling to 3 mV of a 480 mV step | at most 60 ns (stretch 40) | 24.5 ns | fast_hot | extracted core |
-| INL, counts 0 to 16 | at most 7.5 mV | 3.23 mV | fs_hot | extracted core |
-| Offset after trim, 0 to 85 C, 16 seeds | at most 2 mV | 0.77 mV | typical, seed 5 | extracted core |
-| Offset before trim, 27 C, 16 seeds | reported | −1.16 to −1.35 mV | typical | extracted core |
+| INL, counts 0 to 16 | at most 7.5 mV | 1.42 mV | fs_hot | extracted core |
+| Offset after trim, 0 to 85 C, 16 seeds | at most 2 mV | 1.93 mV | typical, seed 1, 85 C | extracted core |
+| Offset before trim, 27 C, 16 seeds | reported | −0.17 to +0.30 mV | typical | extracted core |
 | Compute-mode power | at most 0.35 mW | 0.132 mW | typical | extracted core |
 | Output error, random weights and inputs | at most 15 mV | 1.02 mV | typical, pattern set 3 | extracted core |
 | Output error, written weights and directed counts | at most 15 mV | 5.00 mV | fs_hot | extracted core |
 | Wrong self-test decisions | 0 | 0 | every corner | extracted core |
-| Model against transistors | at most 5 mV | open | the model is not built yet | |
-| Sequencer bench, reset test, flow | | open | the sequencer is not built yet | |
+| Model against transistors, counts 0 to 16 | at most 5 mV | 1.43 mV | fs_hot | model and extracted core |
+| Failed checks of the sequencer bench | 0 | 0 | | logic |
+| Sequencer outputs unknown after reset | 0 | 0 | | logic |
+| Routing and antenna violations of the sequencer | 0 | 0 | | logic |
+| Sequencer setup and hold slack, 5 % derate | at least 0 | 9.495 and 0.117 ns | slow and fast | logic |
+
+The INL and the offset leave out the first conversion after the simulator's operating point, which lies 1.3 to 3.3 mV from every later one (doc/design_notes.rst, 'First conversion after the operating point'). The offset after trim keeps 0.07 mV of margin at 85 C, because the 27 C trim cannot follow the drift of the finite-gain error.
 
 Rows of the project's own, from the same run:
 
@@ -71,13 +78,13 @@ The drawn core alone is judged by `signoff run signoff/opamp.toml`: DRC with no 
 
 The picture is made from the built GDS by `make picture`. The input pair sits in two rows of four 4u/1u units (ABBA over BAAB) with end dummies, under the row of 5u/1u bias units. Cc fills the right half, and the Rc and M9 units (Rc, M9, M9, Rc), the mirror and the second stage with M10 beside M6 lie below it.
 
-By design the trim reaches -8.0 mV at code 0 and +7.5 mV at code 31 in nominal steps of 0.5 mV, since five bits give 32 levels about code 16.
+By design the trim reaches -8.0 mV at code 0 and +7.5 mV at code 31 in nominal steps of 0.5 mV, since five bits give 32 levels about code 16. With the ladder step of the transistors (0.4924 mV at typical) the model's trim sweep gives -7.88 to +7.39 mV about code 16 (`make model-records`, model, run of 2026-12-25).
 
-The verdict of the column's run is SIGNOFF OPEN: every transistor row is met on the extracted core, and the open items are listed in signoff/pending (the model, the test sequencer and its flow, and the faults that come with them). The whole CI run took 16 min 48 s (1008 s) on 8 cores on 2026-12-25, from a clean clone with an empty HOME.
+The verdict of the column's run is SIGNOFF PASS, and signoff/pending is empty. The four planted faults are caught: the short S_cmp nmos by the phase margin at slow_cold (53.98 deg), one row wired to its neighbour's input by the model agreement (29.0 to 30.0 mV), the sequencer expecting the wrong value against the low threshold by its bench (18 failed checks), and the moved drain of the input pair by LVS of the drawn core. The whole CI run took 28 min 21 s (1701 s) on 8 cores on 2026-12-25, from a clean clone of commit 627f4da with an empty HOME.
 
 ## Getting started
 
-The machine needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl 8.6, make, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an open item of signoff/pending.
+The machine needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl 8.6 with tcllib, make, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an open item of signoff/pending.
 
 Run the whole column at typical, printing each conversion's count and output:
 
@@ -89,9 +96,13 @@ Run the project's tests, then the whole sign-off on each configuration in signof
 
 `make layout` writes build/gds/opamp.gds from layout/opamp.py, `make rules` measures LU.b and the wide-metal spacing on it with layout/rule_check.py, and `make crossings` runs each block's shortest bench at the crossings of the ranges (benches/crossings.toml), outside the sign-off. The layout scripts run in `$PYTHON_EXE`, which must import the klayout module, and the machine also needs KLayout, Magic and Netgen for the sign-off's DRC, LVS and extraction.
 
+`make logic` reads the model and the sequencer in Verilator before any bench builds them. `make model-records` runs the model's long random record and its trim sweep at the typical corner's parameters, `make noise` prints the noise estimate at the five corners, and `make plots` draws the datasheet's plots into doc/ from fresh bench runs (it needs gnuplot).
+
 `make design-review-runs` repeats the short runs of the design review (switch on-resistance, latch decisions, ladder taps, reset recharge, bias point), and `signoff sim signoff/wheelsum.toml BENCH --corner CORNER` runs one bench at one corner.
 
 ## Documents
+
+- doc/datasheet.rst: the reference manual of the column, with its pins, timing, self-test, results and plots.
 
 - doc/design_review.rst: the reviews of the plan and of the first transistor cut, the crossing runs and the mismatch rows, with the run that covers each finding.
 - doc/design_notes.rst: changes against the plan and each design failure met, with cause and fix.
