@@ -111,7 +111,7 @@ Row inputs and weights must change only while clk is high, when the row lines ar
 
     out = 0.8 V + offset + (trim - 16) x 0.5 mV - 30 mV x count x (1 + gain error)
 
-where count is the number of rows whose weight and input are both one. Note that the first conversion after power-up is not valid: in simulation it lies 1.3 mV (typical) to 3.3 mV (fs_hot) from every later conversion with the same inputs, and every bench of the model and the offset leaves it out.
+where count is the number of rows whose weight and input are both one. Note that the first conversion after power-up is not valid: in simulation it lies 1.3 mV (typical) to 3.3 mV (fs_hot) from every later conversion with the same inputs (five-conversion decks at typical and fs_hot, schematic with the extracted core, runs of 2026-12-25), and every bench of the model and the offset leaves it out.
 
 .. image:: output_vs_count.png
    :alt: output against row count at the five corners
@@ -146,7 +146,7 @@ In test mode the rows take their inputs from pattern[1:0] instead of x.
      - none (treated as 00)
      - 0.800 V
 
-The tester sets vth_lo and vth_hi 15 mV either side of the pattern's ideal output. While test is high the phase generator skips every other reset, so that out holds its settled value through a whole period and the latch is strobed at the clk rise whose reset is skipped. A toggle that moves only at clk fall and is held cleared while test is low sets the order: the first clk rise after test goes high resets, the second strobes, and so on. The latch decides within 11 to 17 ns of the strobe and holds its decision until the next one. test, pattern and thr_sel must change only while clk is low, and at least 1 ns after the clk fall, because the toggle samples test through a latch that closes at that fall.
+The tester sets vth_lo and vth_hi 15 mV either side of the pattern's ideal output. While test is high the phase generator skips every other reset, so that out holds its settled value through a whole period and the latch is strobed at the clk rise whose reset is skipped. A toggle that moves only at clk fall and is held cleared while test is low sets the order: the first clk rise after test goes high resets, the second strobes, and so on. The latch decides within 11 to 17 ns of the strobe (latch bench at the five corners, schematic, runs of 2026-12-25) and holds its decision until the next one. test, pattern and thr_sel must change only while clk is low, and at least 1 ns after the clk fall, because the toggle samples test through a latch that closes at that fall.
 
 Self-test sequencer
 -------------------
@@ -296,7 +296,7 @@ The figures below come from the sign-off run of the clean-clone CI run of 2026-1
      - fast
      - logic, stock flow
 
-The offset after trim has 0.07 mV of margin at 85 C. The 27 C trim leaves at most 0.25 mV, and the rest is the drift of the finite-gain error from 27 to 85 C, since the op-amp's open-loop gain is 52 to 54 dB. The first conversion after power-up is left out of this figure and of the INL.
+The offset after trim has 0.07 mV of margin at 85 C. The 27 C trim leaves at most 0.25 mV, and the rest is the drift of the finite-gain error from 27 to 85 C, since the op-amp's open-loop gain is below the plan's 66 dB (design notes, 'Open-loop gain below the plan's budget'). The first conversion after power-up is left out of this figure and of the INL.
 
 .. image:: loop_gain.png
    :alt: loop gain in the compute phase at fast_hot
