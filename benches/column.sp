@@ -1,5 +1,6 @@
 whole column, weights written and computed, then the self-test
-.option method=gear reltol=1e-4
+.option method=gear reltol=3e-4
+* a floating plate reads up to 0.3 mV apart from 1e-4 here, far inside the 15 mV limit
 .include circuits/column.sp
 .include benches/include/bench_sources.sp
 .include benches/include/column_fixture.sp
@@ -29,7 +30,7 @@ vthhi vth_hi 0 pwl(0 0.335 760n 0.335 760.2n 0.575 1160n 0.575 1160.2n 0.815)
 
 vlow low 0 0
 vtrimhigh trimhigh 0 {vdd}
-vclk clk 0 pulse({vdd} 0 30n 0.2n 0.2n 69.8n 100n)
+vclk clk 0 pulse({vdd} 0 45n 0.2n 0.2n 54.8n 100n)
 
 xfixture clk xa xb xa xb xa xb xa xb xa xb xa xb xc xd xc xd
 + wleven wlodd wleven wlodd wleven wlodd wleven wlodd wleven wlodd wleven wlodd wleven wlodd wleven wlodd

@@ -10,8 +10,8 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
 }
 set work $::env(SIGNOFF_DIR)
 
-# the column parameter run's step from count 1 to 16 starts computing at 330 ns
-set step_start_ns 330.0
+# the column parameter run's step from count 1 to 16 starts computing at 245 ns
+set step_start_ns 245.0
 
 proc fail {message} {
     puts stderr "model: $message"
@@ -76,23 +76,25 @@ proc extract {script} {
     return $value
 }
 
-# The transistor sweep runs in three parts side by side. Each part starts with a
+# The transistor sweep runs in three parts side by side. Each later part starts with a
 # conversion that is not measured, at the count ahead of its first, so every count
 # follows the same neighbour as in one long sweep.
 set sweep_parts {{0 5} {6 11} {12 16}}
 
 proc write_sweep {name first last} {
     global work
-    set periods [expr {$last - $first + 2}]
+    set lead [expr {$first > 0}]
+    set periods [expr {$last - $first + 1 + $lead}]
+    # every plate is driven, so 3e-4 is tight enough
     set lines [list "row-count sweep $first to $last" \
         ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)" \
         ".include circuits/column.sp" ".include benches/include/bench_sources.sp" \
-        ".include benches/include/column_fixture.sp" ".option method=gear reltol=1e-4"]
+        ".include benches/include/column_fixture.sp" ".option method=gear reltol=3e-4"]
 
     # weights written to one, then row r on from the period that counts r + 1
     lappend lines "vwl_all wl_all 0 pwl(0 0 2n 0 2.2n {vdd} 10n {vdd} 10.2n 0)"
     for {set row 0} {$row < 16} {incr row} {
-        set period [expr {$row + 2 - $first}]
+        set period [expr {$row + 1 - $first + $lead}]
         if {$period <= 0} {
             lappend lines "vx$row x$row 0 {vdd}"
         } else {
@@ -101,7 +103,7 @@ proc write_sweep {name first last} {
         }
     }
     lappend lines "vlow low 0 0" "vtrimhigh trimhigh 0 {vdd}" "vthlo vth_lo 0 0.5" "vthhi vth_hi 0 0.5" \
-        "vclk clk 0 pulse({vdd} 0 30n 0.2n 0.2n 69.8n 100n)"
+        "vclk clk 0 pulse({vdd} 0 45n 0.2n 0.2n 54.8n 100n)"
 
     set ports "clk"
     for {set row 0} {$row < 16} {incr row} { append ports " x$row" }
@@ -111,7 +113,7 @@ proc write_sweep {name first last} {
 
     lappend lines ".control" "save out" "tran 0.5n [expr {$periods * 100}]n"
     for {set count $first} {$count <= $last} {incr count} {
-        set time [expr {($count - $first + 1) * 100 + 98}]
+        set time [expr {($count - $first + $lead) * 100 + 98}]
         lappend lines "let out_count_$count = -1" "meas tran out_count_$count find v(out) at=${time}n" \
             "if out_count_$count gt 0" "  echo \"out_count_$count = \$&out_count_$count\"" "end"
     }

@@ -1,5 +1,6 @@
 compute-mode power at 10 MS/s
-.option method=gear reltol=1e-4
+.option method=gear reltol=3e-4
+* every plate is driven, so 3e-4 is tight enough here
 .include circuits/column.sp
 .include benches/include/bench_sources.sp
 .include benches/include/column_fixture.sp
@@ -11,7 +12,7 @@ vlow low 0 0
 vtrimhigh trimhigh 0 {vdd}
 vthlo vth_lo 0 0.5
 vthhi vth_hi 0 0.5
-vclk clk 0 pulse({vdd} 0 30n 0.2n 0.2n 69.8n 100n)
+vclk clk 0 pulse({vdd} 0 45n 0.2n 0.2n 54.8n 100n)
 
 xfixture clk x x x x x x x x x x x x x x x x
 + low low low low low low low low low low low low low low low low

@@ -1,5 +1,6 @@
 settling of the full-scale step
-.option method=gear reltol=1e-4
+.option method=gear reltol=3e-4
+* every plate is driven, so 3e-4 is tight enough here
 .include circuits/column.sp
 .include benches/include/bench_sources.sp
 .include benches/include/column_fixture.sp
@@ -12,8 +13,8 @@ vtrimhigh trimhigh 0 {vdd}
 vthlo vth_lo 0 0.5
 vthhi vth_hi 0 0.5
 
-* one reset, then clk held low so the final value is taken 300 ns after the step
-vclk clk 0 pwl(0 {vdd} 30n {vdd} 30.2n 0)
+* one reset and one compute phase, up to the clk rise where the load samples out
+vclk clk 0 pulse({vdd} 0 45n 0.2n 0.2n 54.8n 100n)
 
 xfixture clk x x x x x x x x x x x x x x x x
 + low low low low low low low low low low low low low low low low

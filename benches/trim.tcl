@@ -74,6 +74,21 @@ proc trim::code {offset_mv step_mv} {
     return [expr {min($max_code, max(0, $code))}]
 }
 
+# offset measured at the nominal code, moved to another code by the ladder step
+proc trim::shifted {offset_mv code step_mv} {
+    variable nominal_code
+    variable max_code
+    foreach value [list $offset_mv $step_mv] {
+        if {![trim::is_number $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    if {![string is integer -strict $code] || $code < 0 || $code > $max_code} {
+        error "code '$code' is not one of 0 to $max_code"
+    }
+    return [expr {$offset_mv + ($code - $nominal_code) * $step_mv}]
+}
+
 # largest magnitude of a list of offsets
 proc trim::worst {offsets} {
     if {[llength $offsets] == 0} {

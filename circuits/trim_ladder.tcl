@@ -10,7 +10,6 @@ set unit_l 10.5u
 # the few gates near the tap are the widest because every level is in series
 set level_wp {20u 24u 32u 40u 56u}
 set level_ng {5 6 8 10 14}
-set tree_wn 0.5u
 
 set out [open [file join [file dirname [info script]] trim_ladder.sp] w]
 
@@ -42,7 +41,7 @@ for {set level 0} {$level < 5} {incr level} {
     set ng [lindex $level_ng $level]
     puts $out ""
     puts $out "* tree level $level, selected by trim$level"
-    puts $out "* the pmos carries the 0.8 V level, the small nmos only helps at high supply"
+    puts $out "* pmos alone, since an nmos barely conducts at 0.8 V"
     for {set j 0} {$j < $count / 2} {incr j} {
         if {$level == 0} {
             set even [tap [expr {2 * $j}] $units]
@@ -56,9 +55,7 @@ for {set level 0} {$level < 5} {incr level} {
         } else {
             set parent node[expr {$level + 1}]_$j
         }
-        puts $out "xn${level}_${j}e $even trim${level}_b $parent vss sg13_lv_nmos w=$tree_wn l=0.13u"
         puts $out "xp${level}_${j}e $even trim$level $parent vdd sg13_lv_pmos w=$wp l=0.13u ng=$ng"
-        puts $out "xn${level}_${j}o $odd trim$level $parent vss sg13_lv_nmos w=$tree_wn l=0.13u"
         puts $out "xp${level}_${j}o $odd trim${level}_b $parent vdd sg13_lv_pmos w=$wp l=0.13u ng=$ng"
     }
     set count [expr {$count / 2}]

@@ -152,9 +152,9 @@ foreach weight {1 0} {
     if {[llength $frequencies] == 0} {
         fail "$where: no points at 0.56 V"
     }
-    check_sweep $frequencies [expr {pow(10, 1.0 / 40) * 1.001}] $where 1
-    if {[lindex $frequencies 0] > 1.001e4 || [lindex $frequencies end] < 2.997e9} {
-        fail "$where: the sweep spans [lindex $frequencies 0] to [lindex $frequencies end] Hz, not 10 kHz to 3 GHz"
+    check_sweep $frequencies [expr {pow(10, 1.0 / 20) * 1.001}] $where 1
+    if {[lindex $frequencies 0] > 1.001e5 || [lindex $frequencies end] < 2.997e9} {
+        fail "$where: the sweep spans [lindex $frequencies 0] to [lindex $frequencies end] Hz, not 100 kHz to 3 GHz"
     }
 }
 
@@ -168,11 +168,11 @@ set settling_block "\$settling << EOD\n"
 foreach row $rows {
     lassign $row time output
     lappend times $time
-    append settling_block "[expr {($time - 30.1e-9) * 1e9}] $output [expr {($output - $final) * 1000}]\n"
+    append settling_block "[expr {($time - 45.1e-9) * 1e9}] $output [expr {($output - $final) * 1000}]\n"
 }
 append settling_block "EOD\n"
 check_sweep $times 0.6e-9 "settling at fast_hot"
-if {[lindex $times 0] > 0 || [lindex $times end] < 335e-9} {
+if {[lindex $times 0] > 0 || [lindex $times end] < 98e-9} {
     fail "settling at fast_hot: the waveform spans [lindex $times 0] to [lindex $times end] s"
 }
 
@@ -220,7 +220,7 @@ set multiplot
 set lmargin at screen 0.11
 set rmargin at screen 0.97
 set logscale x
-set xrange \[1e4:3e9\]
+set xrange \[1e5:3e9\]
 set format x ''
 set grid
 
@@ -248,7 +248,7 @@ dict set scripts settling "$settling_block
 set multiplot
 set lmargin at screen 0.11
 set rmargin at screen 0.97
-set xrange \[-10:100\]
+set xrange \[-10:55\]
 set grid
 
 set tmargin at screen 0.97

@@ -24,8 +24,8 @@ module record_bench;
     initial clk = 1'b1;
 
     always begin
-        #30 clk = 1'b0;
-        #70 clk = 1'b1;
+        #45 clk = 1'b0;
+        #55 clk = 1'b1;
     end
 
     // random weights, rewritten row by row in a reset phase, and random inputs

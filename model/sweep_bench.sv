@@ -10,12 +10,12 @@ module sweep_bench;
     logic        wl_all = 1'b0;
     real         out;
 
-    // clk high for the first 30 ns of each period, as the transistor sweep's clock
+    // clk high for the first 45 ns of each period, as the transistor sweep's clock
     initial clk = 1'b1;
 
     always begin
-        #30 clk = 1'b0;
-        #70 clk = 1'b1;
+        #45 clk = 1'b0;
+        #55 clk = 1'b1;
     end
 
     column_model column (

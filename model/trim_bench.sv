@@ -18,8 +18,8 @@ module trim_bench;
     initial clk = 1'b1;
 
     always begin
-        #30 clk = 1'b0;
-        #70 clk = 1'b1;
+        #45 clk = 1'b0;
+        #55 clk = 1'b1;
     end
 
     // one zero-row conversion at each code, the code set in the reset phase

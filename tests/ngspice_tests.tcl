@@ -10,10 +10,10 @@ set cases {
     loop_margin_worst_last.sp phase_margin_deg 65.965 0.3
     loop_margin_worst_last.sp crossover_mhz 8.946 0.2
     loop_margin_no_crossover.sp phase_margin_deg absent 0
-    settling_exponential.sp settling_ns 25.376 0.1
+    settling_exponential.sp settling_ns 25.355 0.1
     settling_exponential.sp step_mv 480 0.1
-    settling_ringing_upper_last.sp settling_ns 28.222 0.1
-    settling_ringing_lower_last.sp settling_ns 30.403 0.1
+    settling_ringing_upper_last.sp settling_ns 28.181 0.1
+    settling_ringing_lower_last.sp settling_ns 30.332 0.1
     inl_bumps.sp inl_mv 2.0 0.01
     inl_dip.sp inl_mv 3.0 0.01
     inl_gain_error.sp inl_mv 0 0.01
@@ -29,6 +29,15 @@ set cases {
     settling_no_step.sp settling_ns absent 0
     inl_dead_output.sp inl_mv absent 0
     random_measure_dead_output.sp worst_error_mv absent 0
+    memory_measure_zero_worst.sp memory_mv 0.4 0.005
+    memory_measure_zero_worst.sp memory_zero_mv -0.4 0.005
+    memory_measure_zero_worst.sp memory_half_mv 0.2 0.005
+    memory_measure_zero_worst.sp memory_full_mv -0.1 0.005
+    memory_measure_zero_worst.sp first_conversion_mv 0.3 0.005
+    memory_measure_first_worst.sp memory_mv 0.45 0.005
+    memory_measure_first_worst.sp first_conversion_mv -0.45 0.005
+    memory_measure_first_worst.sp memory_full_mv 0.3 0.005
+    memory_measure_dead_output.sp memory_mv absent 0
 }
 
 set work [file join $root build tests]

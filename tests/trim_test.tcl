@@ -44,6 +44,26 @@ test code-zero-step {a zero step is refused} -body {
     trim::code 1.0 0
 } -returnCodes error -match glob -result {*positive*}
 
+test shifted-up {four codes above the nominal at 0.5 mV add 2 mV} {
+    format %.4f [trim::shifted -1.8 20 0.5]
+} 0.2000
+
+test shifted-down {three codes below the nominal at 0.49 mV take 1.47 mV} {
+    format %.4f [trim::shifted 1.5 13 0.49]
+} 0.0300
+
+test shifted-nominal {the nominal code leaves the offset alone} {
+    format %.4f [trim::shifted 0.37 16 0.5]
+} 0.3700
+
+test shifted-code {a code outside the ladder is refused} -body {
+    trim::shifted 0.2 32 0.5
+} -returnCodes error -match glob -result {code '32'*}
+
+test shifted-garbled {an offset that is no number is refused} -body {
+    trim::shifted nan 16 0.5
+} -returnCodes error -match glob -result {*not a number}
+
 test worst-order {the largest magnitude wins in either order and with either sign} {
     list [trim::worst {0.3 -1.2 0.9}] [trim::worst {0.9 -1.2 0.3}] [trim::worst {-0.2 0.7}] [trim::worst {0.7 -0.2}]
 } {1.2 1.2 0.7 0.7}

@@ -5,36 +5,31 @@ vsup vdd 0 {vdd}
 * own supply for the latch so its current reads alone
 vlatch vdd_latch 0 {vdd}
 
-* one strobe each 100 ns from a driver like the phase generator output stage
-vstrobe strobe_in 0 pulse({vdd} 0 20n 200p 200p 29.8n 100n)
+* one strobe each 60 ns, 30 ns high, from a driver like the phase generator output stage
+vstrobe strobe_in 0 pulse({vdd} 0 20n 200p 200p 29.8n 60n)
 xdrv strobe_in strobe vdd 0 inv wn=1u wp=2u
 
 * out for each strobe: a first one that sets the latch low, then for 0.80, 0.56 and 0.32 V
 * 10 mV inside vth_lo, 10 mV outside it, 10 mV outside vth_hi and 10 mV inside it
-* each level is set 50 ns before its strobe
+* each level is set 30 ns before its strobe
 vout out_source 0 pwl(0 0.700
-+ 70n 0.700 71n 0.795 170n 0.795 171n 0.775 270n 0.775 271n 0.825 370n 0.825 371n 0.805
-+ 470n 0.805 471n 0.555 570n 0.555 571n 0.535 670n 0.535 671n 0.585 770n 0.585 771n 0.565
-+ 870n 0.565 871n 0.315 970n 0.315 971n 0.295 1070n 0.295 1071n 0.345 1170n 0.345 1171n 0.325)
++ 50n 0.700 51n 0.795 110n 0.795 111n 0.775 170n 0.775 171n 0.825 230n 0.825 231n 0.805
++ 290n 0.805 291n 0.555 350n 0.555 351n 0.535 410n 0.535 411n 0.585 470n 0.585 471n 0.565
++ 530n 0.565 531n 0.315 590n 0.315 591n 0.295 650n 0.295 651n 0.345 710n 0.345 711n 0.325)
 rout out_source out 2k
 xload out 0 cap_cmim w=11.5u l=11.5u
 
 * windows 15 mV either side of each level, from the tester through the column's threshold select
-vthlo vth_lo_source 0 pwl(0 0.785 470n 0.785 471n 0.545 870n 0.545 871n 0.305)
-vthhi vth_hi_source 0 pwl(0 0.815 470n 0.815 471n 0.575 870n 0.575 871n 0.335)
+vthlo vth_lo_source 0 pwl(0 0.785 290n 0.785 291n 0.545 530n 0.545 531n 0.305)
+vthhi vth_hi_source 0 pwl(0 0.815 290n 0.815 291n 0.575 530n 0.575 531n 0.335)
 rvthlo vth_lo_source vth_lo 200
 cvthlo vth_lo 0 2p
 rvthhi vth_hi_source vth_hi 200
 cvthhi vth_hi 0 2p
-vthrsel thr_sel_source 0 pwl(0 0 270n 0 271n {vdd} 470n {vdd} 471n 0 670n 0 671n {vdd}
-+ 870n {vdd} 871n 0 1070n 0 1071n {vdd})
+vthrsel thr_sel_source 0 pwl(0 0 170n 0 171n {vdd} 290n {vdd} 291n 0 410n 0 411n {vdd}
++ 530n {vdd} 531n 0 650n 0 651n {vdd})
 rthrsel thr_sel_source thr_sel 100
-vlow low 0 0
-xtest low low low low low low low low low low low low low low low low
-+ low low low low low thr_sel vth_lo vth_hi
-+ wl_out0 wl_out1 wl_out2 wl_out3 wl_out4 wl_out5 wl_out6 wl_out7
-+ wl_out8 wl_out9 wl_out10 wl_out11 wl_out12 wl_out13 wl_out14 wl_out15
-+ din_out we_out pat_lo pat_hi vth vdd 0 test_control
+xselect thr_sel vth_lo vth_hi vth vdd 0 threshold_select
 cwire_vth vth 0 5f
 
 xdut out vth strobe decision vdd_latch 0 strongarm_latch
@@ -42,7 +37,7 @@ cdecision decision 0 10f
 
 .control
 save vdd strobe decision i(vlatch)
-tran 0.2n 1316n
+tran 0.2n 836n
 
 * each decision is read 25 ns after its strobe rises, as the column bench reads it
 * the expected levels alternate, so a decision that was not made reads wrong
@@ -51,7 +46,7 @@ let half = v(vdd)[0]/2
 let wrong = 0
 let index = 0
 while index lt length(expected)
-  let strobe_rise = 20n + index*100n
+  let strobe_rise = 20n + index*60n
   let sample_time = strobe_rise + 25n
   let before = -1
   let level = -1
@@ -71,7 +66,7 @@ echo "wrong_decisions = $&wrong"
 
 * latch supply current with strobe low, from 20 ns after the last strobe falls
 let idle = 1
-meas tran idle avg i(vlatch) from=1270n to=1315n
+meas tran idle avg i(vlatch) from=790n to=835n
 if idle lt 0.5
   let idle_current_na = -idle*1e9
   echo "idle_current_na = $&idle_current_na"

@@ -5,8 +5,8 @@ vsup vdd 0 {vdd}
 * own supply for the block so its current reads alone
 vdut vdd_dut 0 {vdd}
 
-* clock through a driver inverter, 200 ps edges, 30 ns high
-vclk clk_in 0 pulse({vdd} 0 20n 200p 200p 29.8n 100n)
+* clock through a driver inverter, 200 ps edges, 45 ns high
+vclk clk_in 0 pulse({vdd} 0 20n 200p 200p 44.8n 100n)
 xdrv clk_in clk vdd 0 inv
 
 * test low for two periods, then high, changed while clk is low
@@ -69,9 +69,9 @@ let strobe_late = 0
 let k = 0
 while k lt 7
   let trise = 20n + k*100n
-  let tfall = trise + 30n
+  let tfall = trise + 45n
   let tend = trise + 99n
-  let tmid = trise + 45n
+  let tmid = trise + 60n
   meas tran rst_hi max v(rst) from=$&trise to=$&tend
   meas tran pre_hi max v(pre) from=$&trise to=$&tend
   meas tran cmp_lo min v(cmp) from=$&trise to=$&tend

@@ -1,22 +1,33 @@
 .control
 save out
-tran 0.5n 1.8u
+tran 0.5n 1.7u
+
+* conversion k carries the count order_k and is read where the load samples it
+compose order values $&order0 $&order1 $&order2 $&order3 $&order4 $&order5 $&order6 $&order7 $&order8
++ $&order9 $&order10 $&order11 $&order12 $&order13 $&order14 $&order15 $&order16
 let samples = vector(17)
-let count = 0
+let seen = vector(17)*0
 let failed = 0
-while count lt 17
-  * count 0 is the second conversion, since the first after the operating point is left out
-  let sample_time = count*100n + 198n
+let conversion = 0
+while conversion lt 17
+  let sample_time = conversion*100n + 98n
   let sample = 0
   meas tran sample find v(out) at=$&sample_time
+  let count = order[conversion]
   if sample gt 0
     let samples[count] = sample
+    let seen[count] = 1
     echo "inl_point count $&count output $&sample"
   else
     let failed = 1
   end
-  let count = count + 1
+  let conversion = conversion + 1
 end
+if mean(seen) lt 1
+  let failed = 1
+end
+
+* deviation from the line through counts 0 and 16
 if failed = 0
   let full_scale = samples[0] - samples[16]
   let inl = 0

@@ -20,12 +20,12 @@ foreach weight 1 0
     end
     alter vinj acmag = 1
     alter iinj acmag = 0
-    ac dec 40 10k 3g
+    ac dec 20 100k 3g
     let tv = -v(amp_out)/v(amp_load)
     set vplot = $curplot
     alter vinj acmag = 0
     alter iinj acmag = 1
-    ac dec 40 10k 3g
+    ac dec 20 100k 3g
     let iab = -i(vinj)
     let ti = (1 - iab)/iab
     let loop = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)

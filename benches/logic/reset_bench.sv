@@ -20,8 +20,8 @@ module reset_bench;
     initial clk = 1'b1;
 
     always begin
-        #30 clk = 1'b0;
-        #70 clk = 1'b1;
+        #45 clk = 1'b0;
+        #55 clk = 1'b1;
     end
 
     sequencer dut (

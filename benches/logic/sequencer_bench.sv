@@ -43,12 +43,12 @@ module sequencer_bench;
     decision_fault stuck = NONE;
     logic          write_blocked = 1'b0;
 
-    // clock, high for the first 30 ns of each period
+    // clock, high for the first 45 ns of each period
     initial clk = 1'b1;
 
     always begin
-        #30 clk = 1'b0;
-        #70 clk = 1'b1;
+        #45 clk = 1'b0;
+        #55 clk = 1'b1;
     end
 
     // faults forced between the column and the sequencer

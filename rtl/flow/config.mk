@@ -27,7 +27,7 @@ export FASTROUTE_TCL = $(flow_dir)/fastroute.tcl
 # filler cells go in after routing, and the decap cells carry Metal1 inside, so fill with fillers only
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# the flow loses the clock's 30 ns high time after global routing
+# the flow loses the clock's 45 ns high time after global routing
 export POST_GLOBAL_ROUTE_TCL = $(flow_dir)/restore_clock.tcl
 
 export NUM_CORES = 2

@@ -1,7 +1,7 @@
 current_design sequencer
 
 # column clock
-create_clock -name clk -period 100 -waveform {0 30} [get_ports clk]
+create_clock -name clk -period 100 -waveform {0 45} [get_ports clk]
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
