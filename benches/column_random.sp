@@ -1,6 +1,6 @@
 whole column with random weights and inputs
-.option method=gear reltol=3e-4
-* a floating plate reads up to 0.3 mV apart from 1e-4 here, far inside the 15 mV limit
+.option method=gear reltol=2e-4
+* 3e-4 stops in the first weight write here
 .include circuits/column.sp
 .include benches/include/bench_sources.sp
 .include benches/include/column_fixture.sp

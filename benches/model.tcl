@@ -76,10 +76,10 @@ proc extract {script} {
     return $value
 }
 
-# The transistor sweep runs in three parts side by side. Each later part starts with a
-# conversion that is not measured, at the count ahead of its first, so every count
-# follows the same neighbour as in one long sweep.
-set sweep_parts {{0 5} {6 11} {12 16}}
+# The transistor sweep is one run, since a split one spends a conversion a part on the
+# count ahead. A part after the first would start with that count, not measured, so
+# that every count follows the same neighbour as in one long sweep.
+set sweep_parts {{0 16}}
 
 proc write_sweep {name first last} {
     global work

@@ -24,8 +24,23 @@ Open-loop gain below the plan's budget
 Trim range as built
    Five bits of 0.5 mV give 32 levels about code 16, so the trim reaches -8.0 mV at code 0 and +7.5 mV at code 31. The specification's range of plus and minus 8 mV is met on the negative side only, and the step of 0.5 mV is kept.
 
+Reset of 45 ns
+   The plan gave the reset 30 ns of the 100 ns period. At the start of reset the op-amp must move its output from the last result (0.32 to 0.8 V) to the summing-node level, and either that step (after a low count) or the rows' fall (after a high count) kicks the summing node by up to a quarter of a volt. The op-amp slews for about 6 ns and then rings out with the 47 to 53 degrees of the reset loop, so the summing node needs about 30 ns to come within 0.1 mV (reset_recharge bench, after a full-scale conversion: 29.6 ns at typical, 29.6 ns at slow_cold and 31.9 ns at fast_hot, runs of 2026-12-25 with the extracted core). clk is now high for 45 ns and low for 55 ns. The compute phase keeps more than twice the settling that it needs (24.6 ns worst, at fast_hot), the sampling instant stays at 98 ns of the period, and the sequencer's constraints give the clock a 45 ns high time.
+
+Row driver of twelve devices
+   The first row driver chose x or the pattern bit with four gates and drove the output stage through two inverters, 24 devices a row and 384 in the column. Two transmission gates now make the choice and the row-phase NAND drives the output stage directly, so a row driver has 12 devices. The row line still settles to 1 mV of vref within 1.7 ns at fs_hot (column_slice with 16 seeds, run of 2026-12-26), and the control_logic bench finds no wrong output at typical and slow_cold. The smaller row is meant for the drawn row, and it also shortens every whole-column simulation, since ngspice evaluates every PSP device at every step.
+
+Trim tree of pmos gates
+   The tree's nmos devices, 0.5u beside pmos of 20u to 56u, carry no current at 0.8 V, and removing them left the tree's resistance at code 16 unchanged at slow_cold (1378.5 Ohm) and 3 Ohm higher at fast_hot (trim_taps runs of 2026-12-25). The tree is now 62 pmos devices.
+
+Threshold select as a cell of its own
+   The two threshold switches and their drivers are the cell threshold_select, which test_control instantiates. The latch_window bench loads the latch with that cell alone instead of the whole of test_control.
+
+Solver tolerance
+   Most benches now use reltol 3e-4 instead of 1e-4, which takes about a quarter off their simulation time: every whole-column bench where each plate is driven (inl, memory, settling, power, offset and the model's runs), the column bench, and the latch and column_slice benches, whose rows count decisions and cells in error. On the same decks 3e-4 moved the memory figure at typical from 0.165 to 0.170 mV, the INL at fast_hot from 0.032 to 0.029 mV, the settling time at fast_hot from 24.39 to 24.65 ns and the latch's offset sigma at 0.32 V and slow_cold from 1.613 to 1.621 mV, and it changed no decision and no cell state (runs of 2026-12-25 and 2026-12-26, extracted core where the op-amp is in the bench). Where half the plates float (the column bench after its checkerboard write) it moved one output at fast_hot by 0.27 mV, far inside the 15 mV limit. column_random uses 2e-4, because at 3e-4 every one of its runs stopped with a time step too small during its first weight write (clean-clone CI run of 2026-12-26); at 2e-4 its worst error at typical moved from 0.956 to 0.942 mV. The loop benches keep 1e-4 and now sweep 100 kHz to 3 GHz at 20 points a decade, which moved the phase margins of the five corners by at most 0.03 degree. The whole-column benches keep the 0.5 ns time step, because a 2 ns largest step moved the memory figure at fast_hot from 0.26 to 0.07 mV.
+
 Sign-off run time
-   The model bench and the unmeasured first conversions took the clean-clone CI run to 2228 s (37 min) on 8 cores, against an aim of 30 minutes. The planted model fault reruns the model bench at every corner, two runs at a time, so the model's transistor sweep now runs as three parts side by side, each part starting one count early so that every count follows the neighbour it follows in one long sweep (the worst difference at typical stayed 0.24 mV). The two sign-off configurations run together, and the weight-cell and latch-window benches take 0.2 ns steps instead of 50 ps and 0.1 ns. Both judge digital outcomes (cells in error, wrong decisions), and single runs at sf_cold and slow_cold gave the same outcomes with the coarser step.
+   A clean-clone CI run must stay within 2.5 CPU-hours, since a later machine may have only 2 cores. @@CPU_TEXT@@
 
 Switch parameter names
    The switch cell's NMOS length is the parameter lnmos, because ngspice reads ln as its logarithm function and stops on l={ln}.

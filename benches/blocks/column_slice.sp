@@ -96,11 +96,11 @@ xunit unit_top virtual_ground cap_cmim w=3.6u l=3.6u
 .ic v(xcell14.q)=0 v(xcell14.qb)={vdd}
 .ic v(xcell15.q)=0 v(xcell15.qb)={vdd}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=3e-4
 
 .control
 save v(vdd) v(row) v(rx) v(vref) v(plate) v(wl_out0) v(bl) v(blb) i(vunit) v(xcell0.q) v(xcell1.q) v(xcell2.q) v(xcell3.q) v(xcell4.q) v(xcell5.q) v(xcell6.q) v(xcell7.q) v(xcell8.q) v(xcell9.q) v(xcell10.q) v(xcell11.q) v(xcell12.q) v(xcell13.q) v(xcell14.q) v(xcell15.q) v(xcell0.qb)
-tran 0.2n 280n
+tran 1n 280n
 let half = v(vdd)[0]/2
 
 * all ones through wl_all

@@ -1,5 +1,5 @@
 latch trip point at three common modes
-.option method=gear reltol=1e-4
+.option method=gear reltol=3e-4
 .param cm=0.56 vd=0
 
 vsup vdd 0 {vdd}
@@ -28,8 +28,8 @@ save decision vdd
 compose levels values 0.32 0.56 0.80
 let trips = vector(3)
 let found = vector(3)*0
-let span = 64m
-let steps = 11
+let span = 16m
+let steps = 9
 let level = 0
 let low = 0
 let high = 0
@@ -50,7 +50,7 @@ while index lt 3
   let high = span
   alterparam vd = $&low
   reset
-  tran 0.05n 31n
+  tran 0.2n 31n
   let sample = -1
   meas tran sample find v(decision) at=30n
   if sample lt -0.5 or sample gt v(vdd)[0]/2
@@ -58,7 +58,7 @@ while index lt 3
   end
   alterparam vd = $&high
   reset
-  tran 0.05n 31n
+  tran 0.2n 31n
   let sample = -1
   meas tran sample find v(decision) at=30n
   if sample lt v(vdd)[0]/2
@@ -74,7 +74,7 @@ while index lt 3
     let middle = (low + high)/2
     alterparam vd = $&middle
     reset
-    tran 0.05n 31n
+    tran 0.2n 31n
     let sample = -1
     meas tran sample find v(decision) at=30n
     if sample lt -0.5

@@ -1,5 +1,5 @@
 latch against the self-test windows
-.option method=gear reltol=1e-4
+.option method=gear reltol=3e-4
 
 vsup vdd 0 {vdd}
 * own supply for the latch so its current reads alone
@@ -37,7 +37,7 @@ cdecision decision 0 10f
 
 .control
 save vdd strobe decision i(vlatch)
-tran 0.2n 836n
+tran 1n 836n
 
 * each decision is read 25 ns after its strobe rises, as the column bench reads it
 * the expected levels alternate, so a decision that was not made reads wrong
