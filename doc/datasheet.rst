@@ -35,7 +35,7 @@ Pins
      - 10 uA drawn from the pin by the tester, for the op-amp and its replica
    * - clk
      - input
-     - conversion clock, 10 MHz, high for 30 ns (reset) and low for 70 ns (compute)
+     - conversion clock, 10 MHz, high for 45 ns (reset) and low for 55 ns (compute)
    * - x[15:0]
      - input
      - row inputs
@@ -111,7 +111,7 @@ Row inputs and weights must change only while clk is high, when the row lines ar
 
     out = 0.8 V + offset + (trim - 16) x 0.5 mV - 30 mV x count x (1 + gain error)
 
-where count is the number of rows whose weight and input are both one. Note that the first conversion after power-up is not valid: in simulation it lies 1.3 mV (typical) to 3.3 mV (fs_hot) from every later conversion with the same inputs (five-conversion decks at typical and fs_hot, schematic with the extracted core, runs of 2026-12-25), and every bench of the model and the offset leaves it out.
+where count is the number of rows whose weight and input are both one. A conversion carries at most 0.26 mV of the one before it: a zero, half or full-scale output after a full-scale conversion and the same output after a zero one differ by 0.18, 0.18, 0.26, 0.18 and 0.09 mV at most at typical, slow_cold, fast_hot, sf_cold and fs_hot, and the first conversion after power-up lies as close to a later one (memory bench, sign-off run of the clean-clone CI run of 2026-12-26 (commit d71ea07), extracted core). The 45 ns reset is what lets the summing node settle before S_rst opens; with a 30 ns reset the same difference was 1.1 mV at typical and 3.2 mV at fs_hot.
 
 .. image:: output_vs_count.png
    :alt: output against row count at the five corners
@@ -199,7 +199,7 @@ Once thr_ready is seen, a pattern takes four clk periods, and the synchronisers 
 Results
 -------
 
-The figures below come from the sign-off run of the clean-clone CI run of 2026-12-25 (`signoff run signoff/wheelsum.toml`, commit 627f4da). In the rows marked extracted core, the op-amp is its extracted layout with wiring capacitance and every other block is its schematic with estimated wire loads. Rows marked model come from the real-number model in Verilator, and rows marked logic from the sequencer's own benches and its stock flow.
+The figures below come from the sign-off run of the clean-clone CI run of 2026-12-26 (commit d71ea07) (`signoff run signoff/wheelsum.toml`). In the rows marked extracted core, the op-amp is its extracted layout with wiring capacitance and every other block is its schematic with estimated wire loads. Rows marked model come from the real-number model in Verilator, and rows marked logic from the sequencer's own benches and its stock flow.
 
 .. list-table::
    :header-rows: 1
@@ -227,38 +227,38 @@ The figures below come from the sign-off run of the clean-clone CI run of 2026-1
      - extracted core
    * - Settling to 3 mV of a 480 mV step
      - at most 60 ns
-     - 24.5 ns
+     - 24.6 ns
      - fast_hot
      - extracted core
    * - INL, counts 0 to 16
      - at most 7.5 mV
-     - 1.42 mV
-     - fs_hot
+     - 0.053 mV
+     - typical
      - extracted core
    * - Offset after trim, 0 to 85 C, 16 seeds
      - at most 2 mV
-     - 1.93 mV
-     - typical, seed 1, 85 C
+     - 0.59 mV
+     - typical, seed 6, 85 C
      - extracted core
    * - Offset before trim, 27 C, 16 seeds
      - reported
-     - -0.17 to +0.30 mV
+     - -1.12 to -0.94 mV
      - typical
      - extracted core
    * - Compute-mode power
      - at most 0.35 mW
-     - 0.132 mW
+     - 0.130 mW
      - typical
      - extracted core
    * - Output error, random weights and inputs
      - at most 15 mV
-     - 1.02 mV
+     - 0.94 mV
      - typical
      - extracted core
    * - Output error, written weights and directed counts
      - at most 15 mV
-     - 5.00 mV
-     - fs_hot
+     - 2.48 mV
+     - fast_hot
      - extracted core
    * - Wrong self-test decisions
      - 0
@@ -267,9 +267,19 @@ The figures below come from the sign-off run of the clean-clone CI run of 2026-1
      - extracted core
    * - Model against transistors, counts 0 to 16
      - at most 5 mV
-     - 1.43 mV
-     - fs_hot
+     - 0.26 mV
+     - fast_hot
      - model and extracted core
+   * - Memory of the previous conversion
+     - at most 0.5 mV (own row)
+     - 0.26 mV
+     - fast_hot
+     - extracted core
+   * - Offset after trim, after either previous count
+     - at most 1 mV (own row)
+     - 0.59 mV
+     - typical, seed 6, 85 C
+     - extracted core
    * - Failed checks of the sequencer bench
      - 0
      - 0
@@ -287,7 +297,7 @@ The figures below come from the sign-off run of the clean-clone CI run of 2026-1
      - logic, stock flow
    * - Sequencer setup slack, 5 % derate
      - at least 0
-     - 9.495 ns
+     - 24.495 ns
      - slow
      - logic, stock flow
    * - Sequencer hold slack, 5 % derate
@@ -296,7 +306,7 @@ The figures below come from the sign-off run of the clean-clone CI run of 2026-1
      - fast
      - logic, stock flow
 
-The offset after trim has 0.07 mV of margin at 85 C. The 27 C trim leaves at most 0.25 mV, and the rest is the drift of the finite-gain error from 27 to 85 C, since the op-amp's open-loop gain is below the plan's 66 dB (design notes, 'Open-loop gain below the plan's budget'). The first conversion after power-up is left out of this figure and of the INL.
+Every accuracy figure includes the first conversion after power-up. The offset is judged at zero rows after a zero and after a full-scale conversion at 0, 27 and 85 C, and the worse counts. At 27 C the trimmed figure is the untrimmed output moved by the chosen code times the ladder step that the same run measures on vtrim, and at 0 and 85 C the column runs at the chosen code. The trim leaves at most 0.14 mV at 27 C after a zero conversion; the output after a full-scale conversion sits about 0.15 mV lower, and from 27 to 85 C the offset falls by about 0.3 mV, the drift of the finite-gain error, since the op-amp's open-loop gain is below the plan's 66 dB (design notes, 'Offset drift to 85 C'). The INL takes the counts in the order 0, 16, 1, 15, 2, 14 and so on, so that each follows a distant one.
 
 .. image:: loop_gain.png
    :alt: loop gain in the compute phase at fast_hot
@@ -304,14 +314,14 @@ The offset after trim has 0.07 mV of margin at 85 C. The 27 C trim leaves at mos
 .. image:: settling.png
    :alt: settling of the full-scale step at fast_hot
 
-The plots are drawn by doc/plots.tcl (``make plots``, run of 2026-12-25 on commit 627f4da) from fresh inl, loopgain and settling runs with the extracted core. The output against row count is shown at the five corners with each corner's deviation from its end-point line. The loop gain is the compute phase at fast_hot, the corner of the least margin, at out = 0.56 V for all weights one and all weights zero. The settling plot is the full-scale step at fast_hot.
+The plots are drawn by doc/plots.tcl (``make plots``, run of 2026-12-26 on commit d71ea07) from fresh inl, loopgain and settling runs with the extracted core. The output against row count is shown at the five corners with each corner's deviation from its end-point line. The loop gain is the compute phase at fast_hot, the corner of the least margin, at out = 0.56 V for all weights one and all weights zero. The settling plot is the full-scale step at fast_hot.
 
 Model
 -----
 
-model/column_model.sv is a real-number model of the column with its pins (out, vth_lo and vth_hi as real levels). Its output follows the equation above with a first-order approach to the compute target and to the reset level, and it keeps the column's weight write, its wl_all write and the test-mode toggle. It builds in Verilator. The model bench (benches/model.tcl) simulates at each corner a six-conversion column run, from which it takes the offset, the first row's step, the gain error and the settling time constant, and the ladder alone at codes 16 and 0, from which it takes the trim step. The model then runs the row-count sweep 0 to 16 with those parameters, and a transistor run of the same sweep gives the worst difference.
+model/column_model.sv is a real-number model of the column with its pins (out, vth_lo and vth_hi as real levels). Its output follows the equation above with a first-order approach to the compute target and to the reset level, and it keeps the column's weight write, its wl_all write and the test-mode toggle. It builds in Verilator. The model bench (benches/model.tcl) simulates at each corner a five-conversion column run, from which it takes the offset, the first row's step, the gain error and the settling time constant, and the ladder alone at codes 16 and 0, from which it takes the trim step. The model then runs the row-count sweep 0 to 16 with those parameters, and a transistor run of the same sweep gives the worst difference.
 
-The model's parameters at each corner, from the block runs of the same sign-off run, and its worst difference from the transistor sweep:
+The model's parameters at each corner, from the parameter runs of the same sign-off run, and its worst difference from the transistor sweep:
 
 .. list-table::
    :header-rows: 1
@@ -325,42 +335,42 @@ The model's parameters at each corner, from the block runs of the same sign-off 
      - Trim step (mV)
      - Worst difference (mV)
    * - typical
-     - -0.03
-     - 29.935
-     - +0.23
-     - 4.79
+     - -1.22
+     - 29.772
+     - +0.57
+     - 4.88
      - 0.4924
-     - 0.24 (count 8)
+     - 0.17 (count 1)
    * - slow_cold
-     - -1.91
-     - 29.940
-     - -0.15
-     - 4.72
-     - 0.4927
-     - 0.52 (count 7)
-   * - fast_hot
-     - +0.91
-     - 29.876
-     - +0.55
-     - 4.74
-     - 0.4927
-     - 0.28 (count 9)
-   * - sf_cold
-     - +0.38
-     - 29.931
-     - +0.27
+     - -1.01
+     - 29.771
+     - +0.58
      - 4.84
+     - 0.4927
+     - 0.17 (count 1)
+   * - fast_hot
+     - -2.24
+     - 29.626
+     - +0.89
+     - 4.90
+     - 0.4927
+     - 0.26 (count 1)
+   * - sf_cold
+     - -1.12
+     - 29.750
+     - +0.63
+     - 4.91
      - 0.4917
-     - 0.22 (count 3)
+     - 0.19 (count 1)
    * - fs_hot
-     - -5.05
-     - 29.767
-     - -0.21
-     - 1.95
+     - -1.67
+     - 29.853
+     - +0.20
+     - 1.96
      - 0.4937
-     - 1.43 (count 7)
+     - 0.06 (count 3)
 
-The offset here is the untrimmed output at code 16 of the nominal devices. The time constant is a single-pole equivalent that reaches 1 % of a 450 mV step when the transistors last do, so at fs_hot, where the step slews and then settles quickly, it is shorter than at the other corners. The difference left is the column's own curvature (see the deviation panel of the plot of output against row count). With one row's input wired to its neighbour's pin in a copy of the column netlist, the difference rises to 29.0 to 30.0 mV at every corner, which the sign-off's planted fault shows.
+The offset here is the untrimmed output at code 16 of the nominal devices. The time constant is a single-pole equivalent that reaches 1 % of a 450 mV step when the transistors last do, so at fs_hot, where the step slews and then settles quickly, it is shorter than at the other corners. The difference left, at most 0.26 mV, is the column's own curvature and the small step of the first conversion (see the deviation panel of the plot of output against row count). With one row's input wired to its neighbour's pin in a copy of the column netlist, the difference rises to 29.8 mV at typical, which the sign-off's planted fault shows. That the parameters come from a whole-column run and not from block runs is an open finding of the design review.
 
 Records too long for the sign-off run on the model at the typical corner's parameters (``make model-records``).
 
@@ -371,16 +381,16 @@ Records too long for the sign-off run on the model at the typical corner's param
    * - Record
      - Result
    * - 100000 conversions of random weights (rewritten row by row every 16 conversions) and random inputs, seed 1, against 0.8 V less 30 mV a counted row
-     - worst error 0.092 mV (count 12), rms error 0.053 mV
+     - worst error 1.22 mV (count 0), rms error 0.98 mV
    * - zero-row output at every trim code, against 0.8 V
-     - -7.91 mV at code 0, -0.03 mV at code 16, +7.36 mV at code 31, every step within 0.008 mV of 0.5 mV and rising
+     - -9.09 mV at code 0, -1.22 mV at code 16, +6.17 mV at code 31, every step within 0.008 mV of 0.5 mV and rising
 
-These are figures of the model alone, run of 2026-12-25 with the parameters of the model bench at typical. The random record holds the model's linear equation to the ideal count, so its error is the offset and gain error of the parameters, and it shows that the weight writes and the settling carry nothing from one conversion into the next. The trim sweep gives the trim range as built with the ladder step of the transistors, -7.88 to +7.39 mV about code 16.
+These are figures of the model alone, run of 2026-12-26 with the parameters of the model bench at typical. The random record holds the model's linear equation to the ideal count, so its error is the offset and gain error of the parameters, and it shows that the weight writes and the settling carry nothing from one conversion into the next. The trim sweep gives the trim range as built with the ladder step of the transistors, -7.88 to +7.39 mV about code 16.
 
 Noise
 -----
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the output noise is an estimate from a .noise analysis of the compute phase (benches/noise.sp, ``make noise``, run of 2026-12-25 with the extracted core). The loop is closed at all weights one, the lowest feedback factor, with out held at 0.56 V by a DC-only path and the 200 fF load in place. The kT/C terms are computed, not simulated.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the output noise is an estimate from a .noise analysis of the compute phase (benches/noise.sp, ``make noise``, runs of 2026-12-25 and 2026-12-26 with the extracted core, which gave the same figures before and after the row-driver and trim-tree changes). The loop is closed at all weights one, the lowest feedback factor, with out held at 0.56 V by a DC-only path and the 200 fF load in place. The kT/C terms are computed, not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -422,4 +432,4 @@ The integrated figure includes the flicker noise below about 1 MHz, which the re
 Implementation of the sequencer
 -------------------------------
 
-The sequencer goes through the kit's stock OpenROAD flow for ihp-sg13g2 (rtl/flow/run_flow.tcl) with the column's clock, 100 ns with 30 ns high, slow and fast corners, and a 5 % derate on early and late paths. In the same sign-off run the flow gave 151 cells with no routing or antenna violation, a worst setup slack of 9.495 ns (slow corner, the decision input that arrives 20 ns after the clk rise and is taken at the fall) and a worst hold slack of 0.117 ns (fast corner). The flow's delay cells on test, pattern and thr_sel place them at least 1.24 ns after the clk fall at the fast corner, against the 1 ns that the column's toggle needs (OpenSTA on the routed design of a flow run of 2026-12-25). LVS of the sequencer's layout is not run, because the flow's LVS step does not run as installed.
+The sequencer goes through the kit's stock OpenROAD flow for ihp-sg13g2 (rtl/flow/run_flow.tcl) with the column's clock, 100 ns with 45 ns high, slow and fast corners, and a 5 % derate on early and late paths. In the same sign-off run the flow gave 151 cells with no routing or antenna violation, a worst setup slack of 24.495 ns (slow corner, the decision input that arrives 20 ns after the clk rise and is taken at the fall) and a worst hold slack of 0.117 ns (fast corner). The flow's delay cells on test, pattern and thr_sel place them at least 1.24 ns after the clk fall at the fast corner, against the 1 ns that the column's toggle needs (OpenSTA on the routed design of a flow run of 2026-12-25, with the earlier 30 ns high time, which moves no delay measured from the fall). LVS of the sequencer's layout is not run, because the flow's LVS step does not run as installed.

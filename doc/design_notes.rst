@@ -19,7 +19,7 @@ Compensation zero near 1.2 times the unity-gain frequency
    The first cut set Rc to 2.7u/2u, which put the zero near 0.8 gm1/Cc. With all weights zero the loop gain above such a zero levels off just above one, which is the case the plan's review removed. Rc and its replica device M9 are now two 3.25u/2u units each, drawn as one common-centroid row (Rc, M9, M9, Rc) with dummies at its ends, and M6 is five 4u/1u units, each the size of M10. The zero_ratio bench prints the zero's place from the operating point as 1/(gm1 (Rc - 1/gm6)), with every unit found by its nets so that it reads the extracted core as well as the schematic, and a row of the project's own holds it between 1.0 and 1.4. On the extracted core it lies between 1.10 (slow_cold) and 1.26 (fast_hot) over the five corners, and between 1.03 and 1.33 over 16 mismatch seeds at those two corners, which a second row holds to the same bounds (zero_ratio runs of 2026-12-25). The price is phase margin in reset: 47.2 degrees at fast_hot on the extracted core (loopgain_reset run of 2026-12-25), against 49 degrees in the first cut.
 
 Open-loop gain below the plan's budget
-   The plan asked for 66 dB at out = 0.32 V. The first cut gives 52 to 54 dB (bias_op runs), because the NMOS devices of this process have a low output resistance at these lengths: a second stage at 2 um length instead of 1 um lowered its output conductance by only a quarter and tripled its gate capacitance. The finite gain shows as a gain error and a temperature drift of the reset offset, and both are judged by the rows for linearity, offset and output error.
+   The plan asked for 66 dB at out = 0.32 V. The first cut gives 52 to 54 dB (bias_op runs), because the NMOS devices of this process have a low output resistance at these lengths: a second stage at 2 um length instead of 1 um lowered its output conductance by only a quarter and tripled its gate capacitance. The finite gain shows as a gain error and as the remaining temperature drift of the reset offset (see 'Offset drift to 85 C'), and both are judged by the rows for linearity, offset and output error.
 
 Trim range as built
    Five bits of 0.5 mV give 32 levels about code 16, so the trim reaches -8.0 mV at code 0 and +7.5 mV at code 31. The specification's range of plus and minus 8 mV is met on the negative side only, and the step of 0.5 mV is kept.
@@ -37,10 +37,71 @@ Threshold select as a cell of its own
    The two threshold switches and their drivers are the cell threshold_select, which test_control instantiates. The latch_window bench loads the latch with that cell alone instead of the whole of test_control.
 
 Solver tolerance
-   Most benches now use reltol 3e-4 instead of 1e-4, which takes about a quarter off their simulation time: every whole-column bench where each plate is driven (inl, memory, settling, power, offset and the model's runs), the column bench, and the latch and column_slice benches, whose rows count decisions and cells in error. On the same decks 3e-4 moved the memory figure at typical from 0.165 to 0.170 mV, the INL at fast_hot from 0.032 to 0.029 mV, the settling time at fast_hot from 24.39 to 24.65 ns and the latch's offset sigma at 0.32 V and slow_cold from 1.613 to 1.621 mV, and it changed no decision and no cell state (runs of 2026-12-25 and 2026-12-26, extracted core where the op-amp is in the bench). Where half the plates float (the column bench after its checkerboard write) it moved one output at fast_hot by 0.27 mV, far inside the 15 mV limit. column_random uses 2e-4, because at 3e-4 every one of its runs stopped with a time step too small during its first weight write (clean-clone CI run of 2026-12-26); at 2e-4 its worst error at typical moved from 0.956 to 0.942 mV. The loop benches keep 1e-4 and now sweep 100 kHz to 3 GHz at 20 points a decade, which moved the phase margins of the five corners by at most 0.03 degree. The whole-column benches keep the 0.5 ns time step, because a 2 ns largest step moved the memory figure at fast_hot from 0.26 to 0.07 mV.
+   Most benches now use reltol 3e-4 instead of 1e-4, which takes about a quarter off their simulation time: every whole-column bench where each plate is driven (inl, memory, settling, power, offset and the model's runs), the column bench, and the latch and column_slice benches, whose rows count decisions and cells in error. On the same decks 3e-4 moved the memory figure at typical from 0.165 to 0.170 mV, the INL at fast_hot from 0.032 to 0.029 mV, the settling time at fast_hot from 24.39 to 24.65 ns and the latch's offset sigma at 0.32 V and slow_cold from 1.613 to 1.621 mV, and it changed no decision and no cell state (runs of 2026-12-25 and 2026-12-26, extracted core where the op-amp is in the bench). Where half the plates float (the column bench after its checkerboard write) it moved one output at fast_hot by 0.27 mV, far inside the 15 mV limit. column_random uses 2e-4, because at 3e-4 every one of its runs stopped with a time step too small during its first weight write (clean-clone CI run of 2026-12-26); at 2e-4 its worst error at typical moved from 0.956 to 0.942 mV. The loop benches keep 1e-4 and now sweep 100 kHz to 3 GHz at 20 points a decade, which moved the phase margins of the five corners by at most 0.03 degree. latch_trip takes 0.2 ns steps instead of 50 ps, strobes at 5 ns instead of 20 ns and brackets plus and minus 16 mV in nine halvings, the same 62.5 uV resolution as before; its sigmas at slow_cold with 16 seeds did not change. latch_window and column_slice take 1 ns steps instead of 0.2 ns; at fs_hot with 16 seeds no decision or cell state changed and the cells' write times moved by at most 0.01 ns (runs of 2026-12-26). The whole-column benches keep the 0.5 ns time step, because a 2 ns largest step moved the memory figure at fast_hot from 0.26 to 0.07 mV.
 
 Sign-off run time
-   A clean-clone CI run must stay within 2.5 CPU-hours, since a later machine may have only 2 cores. @@CPU_TEXT@@
+   A clean-clone CI run must stay within 2.5 CPU-hours, since a later machine may have only 2 cores. The clean-clone CI run of 2026-12-26 (commit d71ea07, 8 cores) took 1170 s of wall time and 8307 CPU-seconds as bash's `times` printed them at the end of .ci/run. Each simulation's CPU time was logged in that run by a wrapper around ngspice, which gives the shares below; the remaining 264 s are the flow, the Verilator and Icarus builds, KLayout, Magic, Netgen and the tests. The whole-column benches cost about 12 CPU-seconds a simulated 100 ns period, so their periods are counted: memory 8 a corner, inl 17, column 16, offset 9 a seed (3 at 27 C, and 3 at each of 0 and 85 C), the model 22 a corner (5 for its parameters and one sweep of 17), column_random 8 a pattern set, settling and power 1 each.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 20
+
+      * - Bench
+        - Runs
+        - CPU-seconds
+      * - offset, 16 seeds at typical
+        - 32
+        - 1868
+      * - model, five corners
+        - 15
+        - 1278
+      * - inl
+        - 5
+        - 1024
+      * - column
+        - 5
+        - 953
+      * - loopgain, five corners and 16 seeds
+        - 21
+        - 519
+      * - latch_trip, 16 seeds at two corners
+        - 32
+        - 487
+      * - column_random
+        - 4
+        - 464
+      * - memory
+        - 5
+        - 460
+      * - column_slice, 16 seeds at two corners
+        - 32
+        - 296
+      * - the neighbour_input fault (model at typical)
+        - 3
+        - 189
+      * - latch_window, 16 seeds at two corners
+        - 32
+        - 188
+      * - core_loopgain (signoff/opamp.toml)
+        - 5
+        - 123
+      * - settling
+        - 5
+        - 84
+      * - loopgain_reset
+        - 5
+        - 44
+      * - power
+        - 1
+        - 28
+      * - the compute_switch_length fault
+        - 1
+        - 23
+      * - zero_ratio
+        - 37
+        - 16
+
+   Against the run before this one (28 min 21 s on 8 cores, and about 13,000 CPU-seconds as the review estimated it) the warm-up conversions are gone, the settling bench stops at the sampling instant instead of 340 ns, the power bench averages one period, the model's sweep is one run, the model fault is judged at typical alone, the latch_trip bench strobes at 5 ns, brackets plus and minus 16 mV and takes 0.2 ns steps, the latch_window bench strobes every 60 ns with the threshold_select cell alone, latch_window and column_slice take 1 ns steps, the row driver and the trim tree have 254 fewer devices, and most benches use the tolerance of 'Solver tolerance'.
 
 Switch parameter names
    The switch cell's NMOS length is the parameter lnmos, because ngspice reads ln as its logarithm function and stops on l={ln}.
@@ -55,10 +116,10 @@ Weight cell leaking into a floating plate
    Cause: a long nmos in the plate gate (1u/0.5u) leaks about 9 nA a micron with 0.6 V across it, which put 0.35 fC on the unit of a weight-zero row at fast_hot. Fix: the pmos (3u/0.2u) carries the 0.6 V level, and a short 0.3u nmos only pulls the plate back to ground, so a weight-zero row moves under 0.004 fC (column_slice).
 
 Charge injection of the switches with skewed phases
-   Cause: with on_b taken from one inverter and on from the next, on_b led by an inverter delay, and S_cmp injected 3.5 fC (8.8 mV on Cf). Fix: the phase generator makes every complement through an always-on transmission gate in place of an inverter, so both gates of a pair move together and the half-size dummies cancel the channel charge. The worst injection left is 0.9 fC at fast_hot (switch_charge).
+   Cause: with on_b taken from one inverter and on from the next, on_b led by an inverter delay, and S_cmp injected 3.5 fC (8.8 mV on Cf). Fix: the phase generator makes every complement through an always-on transmission gate in place of an inverter, so both gates of a pair move together and the half-size dummies cancel the channel charge. The worst injection left was 0.9 fC at fast_hot (switch_charge, which then drove the switches from ideal sources). The bench now runs the integrator with its op-amp, sixteen rows and the ladder through the phase generator, and reads what the reset leaves at zero rows at the output: -0.84, -1.06 and -2.00 mV at slow_cold, typical and fast_hot, 0.34 to 0.80 fC on the 400 fF feedback capacitor (runs of 2026-12-25, extracted core).
 
 Slow reset recharge
-   Cause: vtrim sags to about 0.67 V when S_pre closes, so the tree's resistance limits the recharge, which took 19.7 ns at slow_cold. Fix: wider tree devices (20u to 56u at the five levels), S_pre at 16u and shorter rsil units; the recharge takes 17.0 ns at slow_cold (reset_recharge).
+   Cause: vtrim sags to about 0.67 V when S_pre closes, so the tree's resistance limits the recharge, which took 19.7 ns at slow_cold. Fix: wider tree devices (20u to 56u at the five levels), S_pre at 16u and shorter rsil units; the recharge takes 17.0 ns at slow_cold (reset_recharge, which then drove the switches from ideal sources).
 
 Ladder tap resistance at fs_hot
    Cause: 2u by 12u rsil units gave a 440 Ohm tap at fs_hot, where rsil is highest. Fix: 2u by 10.5u units give 391 Ohm. The ladder now draws 10 to 13 uA instead of 10 uA.
@@ -70,7 +131,7 @@ Latch offset under mismatch
    Cause: the first latch's 1u/0.3u input devices were sized for kickback, and their area set an offset that made 5 of 16 mismatch seeds decide wrongly at 10 mV of overdrive at slow_cold and at fast_hot (latch runs with 16 seeds). Fix: a dynamic preamplifier with 20u/1u nmos and 12u/1u pmos pairs, folded through 3u/3u mirrors into triode loads, now sits ahead of the StrongARM, whose own input pair is 4u/1u. A delay line fires the StrongARM 11 to 17 ns after strobe rises, once the preamplifier has settled, and strobe low turns every path off. The latch_trip bench finds the trip point by bisection at 0.32, 0.56 and 0.80 V. Over 16 seeds its sigma is 1.0 to 1.6 mV at slow_cold and fast_hot, with 2.7 mV the largest offset met, and no seed decides wrongly at 10 mV (latch_trip, latch_window and latch runs on the schematic of 2026-12-25).
 
 Latch window bench too slow
-   Cause: the first latch_window bench strobed through the phase generator in test mode, one strobe every other period, and took 2.5 minutes a run, too long for 16 seeds at two corners. Fix: the bench drives strobe from an inverter every 100 ns, as the phase generator's output stage does, and keeps test_control for the threshold select. A run takes 38 s.
+   Cause: the first latch_window bench strobed through the phase generator in test mode, one strobe every other period, and took 2.5 minutes a run, too long for 16 seeds at two corners. Fix: the bench drives strobe from an inverter every 100 ns, as the phase generator's output stage does, and keeps test_control for the threshold select. A run takes 38 s. It now strobes every 60 ns, 30 ns high as in the latch bench, loads the latch with the threshold_select cell alone and takes 1 ns steps, and a run takes about 6 s; with 16 seeds at slow_cold, fast_hot and fs_hot no decision is wrong (runs of 2026-12-25 and 2026-12-26).
 
 ngspice control language
    Cause: in control blocks `>` and `<` redirect output, `!` starts a history substitution, a vector named time replaces the analysis scale, and an included control block has its variables substituted while it is read. Fix: comparisons use gt, lt and ne, sample times are held in sample_time, and the measurement blocks are kept free of these forms. signoff copies the includes into each deck, and the known-answer tests do the same.
@@ -101,10 +162,16 @@ Schematic fault that no longer reached the core
 
 
 First conversion after the operating point
-   Cause: every bench starts from a DC operating point in the reset phase, and the first conversion after it lies 1.3 mV (typical) to 3.3 mV (fs_hot) away from every later conversion with the same inputs, whether or not the weights are written in its reset (five-conversion decks at typical and fs_hot, schematic with the extracted core, 2026-12-25). The model's first cut took its offset and first-row step from that conversion, which read the row step as 28.8 mV at typical and 32.7 mV at fs_hot and left 3.2 mV between model and transistors at count 1. The offset bench also judged that conversion, so its 0.77 mV after trim was a start-up figure. Fix: the model's parameter run, its transistor sweep, both offset decks and the inl bench start with one conversion that is not measured. The model's worst difference fell to 0.22 to 1.43 mV over the five corners (fs_hot worst), the INL to 1.42 mV worst from 3.23 mV, and the offset after trim rose to 1.93 mV worst, at 85 C, against the limit of 2 mV, because the 27 C trim cannot follow the drift of the finite-gain error to 85 C (sign-off run of the clean-clone CI run of 2026-12-25, extracted core). The column and column_random benches still judge their first conversion, so their errors carry this start-up step.
+   Cause: every bench starts from a DC operating point in the reset phase, and with the 30 ns reset the first conversion after it lay 1.3 mV (typical) to 3.3 mV (fs_hot) away from every later conversion with the same inputs (five-conversion decks at typical and fs_hot, schematic with the extracted core, 2026-12-25). The operating point is a settled reset, and every later reset was not (see 'Memory of the previous conversion'). The benches then left the first conversion out, which hid the memory and gave the offset and INL figures of the kindest history. Fix: the 45 ns reset. The memory row now compares the first conversion with a zero after a zero at every corner, and with the difference at most 0.26 mV (fast_hot, sign-off run of the clean-clone CI run of 2026-12-26, extracted core) no bench leaves a conversion out.
 
 Model parameters from one history
-   Cause: the column's output depends slightly on the previous conversion. Count 1 after a full-scale conversion and count 1 after count 1 differ by 0.8 mV at typical and by 2.0 mV, with the other sign, at fs_hot, so a first-order reset residue in the model cannot stand for it. Fix: the parameter run meets each count after the neighbour that the sweep gives it (0, 1, then 16 after 1 for the settling time constant, then 15 and 16 for the gain error), and the model keeps no history term.
+   Cause: with the 30 ns reset the column's output depended on the previous conversion. Count 1 after a full-scale conversion and count 1 after count 1 differed by 0.8 mV at typical and by 2.0 mV, with the other sign, at fs_hot, so the parameter run met each count after the neighbour that the sweep gave it, and the model kept no history term. With the 45 ns reset the memory is at most 0.26 mV, and the model still keeps no history term. That the model's parameters come from a whole-column run, not from block runs, is open (design review, finding 20).
+
+Memory of the previous conversion
+   Cause: at the start of reset S_rst joins the op-amp output, still at the last result, to the summing node, and the rows fall on the same edge. After a zero conversion the output sits at 0.8 V and pulls the summing node up to 0.54 V within 5 ns; after a full-scale one the rows' fall pulls it down by about 0.24 V. The op-amp slews and rings out through the reset loop, and with a 30 ns reset the summing node was still 0.2 to 1.5 mV from its final level when S_rst opened, by an amount that depends on the previous count. That residue reaches the output multiplied by (Cf + Cs + Cp)/Cf, about 2.2. Diagnostic decks that saved the summing node, the op-amp output, ibias and vrc through a zero, zero, full, full, zero sequence found this (2026-12-25, extracted core, not kept): a conversion after a full-scale one read 1.10 mV below the same conversion after a zero one at typical and 3.15 mV above it at fs_hot. Tried on the same decks: a 40 ns reset left 0.18 mV at typical and 0.56 mV at fs_hot; a 40 ns reset with a 6u S_rst left 0.20 mV at fs_hot and 0.24 mV at slow_cold; a 45 ns reset left 0.09 to 0.23 mV over the five corners. A wider S_rst raised the reset loop's margin by only 1 degree (loopgain_reset at fast_hot, 47.2 to 48.3 degrees for 2u to 8u). What remains with the 45 ns reset is the op-amp's bias line: the ibias pin carries 1 pF of the tester's pin and about 1 pF of gates behind a 10 uA diode, it is kicked by the output's swing through the gate-drain capacitance of the second stage's load, and it recovers with a time constant near 20 ns. With that pin's capacitance cut to 0.1 pF in a diagnostic run, the memory at typical fell from 0.15 to 0.02 mV. Fix: clk is high for 45 ns (see 'Reset of 45 ns'). The memory bench runs zero, zero, full, full, zero, half, full and half-scale conversions and prints the largest difference between a count after a full-scale and after a zero conversion, and between the first conversion and a zero after a zero. Its row of the project's own holds it to 0.5 mV at every corner, and the sign-off run gives 0.18, 0.18, 0.26, 0.18 and 0.09 mV at typical, slow_cold, fast_hot, sf_cold and fs_hot (sign-off run of the clean-clone CI run of 2026-12-26, extracted core).
+
+Offset drift to 85 C
+   Cause: the offset after trim of 1.93 mV at 85 C was given to the drift of the op-amp's finite gain, but it came from the same unfinished reset. The residue on the summing node at the end of a 30 ns reset depends on how fast the reset loop slews and rings, and so on temperature and on each seed's mismatch, and a trim chosen at 27 C cannot follow it. With nominal devices at typical a zero after a zero moved by -0.35 mV to 0 C and -0.92 mV to 85 C against 27 C, while the first conversion after the operating point, whose reset had settled, moved by +0.07 and -0.31 mV (diagnostic decks of 2026-12-25). The review's run with S_rst at 0.5 um length (-9.2 to -9.6 mV at 85 C) fits this cause, since a longer switch slows the reset loop further; that case was not rerun here. Fix: the 45 ns reset. What is left is the finite gain: the summing node moves by 0.47 mV at 27 C and 0.63 mV at 85 C between the end of reset and the sampling instant at zero rows, as the op-amp output moves from the summing-node level to 0.8 V, and that shift reaches the output about 1.7 times larger. The switch_charge bench, which runs the integrator with its op-amp, its sixteen rows and the ladder through the phase generator, gives -1.03, -1.06 and -1.36 mV at zero rows at 0, 27 and 85 C (typical, run of 2026-12-25, extracted core), the same drift as the whole column. The offset bench now judges zero rows after a full-scale and after a zero conversion at 0, 27 and 85 C on 16 seeds, and a row of the project's own holds the worse to 1 mV: 0.41 to 0.59 mV over the 16 seeds, the worst at 85 C after a full-scale conversion, and -0.46 to -0.28 mV at 85 C after a zero one (sign-off run of the clean-clone CI run of 2026-12-26, extracted core).
 
 Stock flow timed a symmetric clock
    Cause: after global routing the stock flow writes its own SDC with the clock rebuilt without its waveform, so every later step, 6_report.json included, timed clk as 50 ns high. On a trial design the flow read 38.9 ns of setup slack where the 30 ns high time leaves 18.9 ns. Fix: rtl/flow/restore_clock.tcl reads the design's constraints again before that SDC is written, and the flow's own slacks now agree with the corner slacks that the flow bench reads from 6_final.odb (9.495 ns setup, 0.117 ns hold, flow run of 2026-12-25).

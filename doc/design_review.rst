@@ -1,7 +1,7 @@
 Design review
 =============
 
-The column plan was reviewed before any circuit was designed, and the findings below were fixed in the plan. A second set of cases was raised against the plan later and checked against the first transistor cut, and the first transistor cut was then read as a whole, which gave six repairs. Each finding has the test or run that covers it. The op-amp core is the extracted layout in every column bench, and every other block is its schematic. Results come from the runs given in the last column, all of 2026-12-25: the whole sign-off run (``signoff run signoff/wheelsum.toml``, in the clean-clone CI run of commit 627f4da for the model, sequencer, flow, offset and INL figures), the crossing runs (``make crossings``) and the short runs kept as make targets.
+The column plan was reviewed before any circuit was designed, and the findings below were fixed in the plan. A second set of cases was raised against the plan later and checked against the first transistor cut, and the first transistor cut was then read as a whole, which gave six repairs. Each finding has the test or run that covers it. The op-amp core is the extracted layout in every column bench, and every other block is its schematic. Results come from the runs given in the last column: the whole sign-off run (``signoff run signoff/wheelsum.toml`` in the clean-clone CI run of 2026-12-26, commit d71ea07, unless another run is named), the crossing runs (``make crossings``) and the short runs kept as make targets.
 
 Plan review
 -----------
@@ -19,7 +19,7 @@ Plan review
      - A trim ladder hung from the reset level on a constant current moves with the rsil temperature coefficient, about 2 mV over 27 to 85 C at a high code.
      - serious
      - Ratiometric ladder of 32 equal rsil units between vrst_hi and vrst_lo, so every tap is a ratio of units.
-     - Offset row over 0, 27 and 85 C on 16 seeds: 1.93 mV worst after trim, at 85 C (limit 2 mV, extracted core, first conversion left out, see finding 11). ``make ladder-taps`` (schematic, runs of 2026-12-25 at typical at 0 and 85 C, and at slow_cold and fast_hot): the tap moves against the divider ratio by at most 0.85 uV at typical and 1.30 uV at fast_hot (code 16), at codes 0, 16 and 31.
+     - Offset row over 0, 27 and 85 C on 16 seeds, after a zero and after a full-scale conversion: 0.59 mV worst after trim, at 85 C (limit 2 mV, extracted core, see findings 17 to 19). ``make ladder-taps`` (schematic with the pmos tree, runs of 2026-12-26 at typical at 0 and 85 C, and at slow_cold and fast_hot): the tap moves against the divider ratio by at most 0.84 uV at typical and 1.30 uV at fast_hot (code 16), at codes 0, 16 and 31.
    * - 2
      - S_cmp passing 0.56 V at slow_cold, 1.08 V is tens of kOhm with short devices, a pole near the crossover, and the loop was judged only at 0.32 and 0.8 V.
      - serious
@@ -44,12 +44,12 @@ Plan review
      - The reset recharge of out through tap, mux and S_pre took most of the reset time.
      - moderate
      - Tap under 0.4 kOhm, a pmos tree and a 16u S_pre.
-     - ``make reset-recharge`` (slow_cold, from 0.32 V): within 0.1 mV in 16.98 ns (budget 20 ns).
+     - ``make reset-recharge`` (slow_cold, after a full-scale conversion, with the op-amp and the summing node's loads since finding 17): out within 0.1 mV of its level at the end of reset 23.3 ns after S_pre closes, and the summing node 29.6 ns after the clk rise, 16.1 ns before S_rst opens (run of 2026-12-26). The earlier bench, from ideal sources, gave 16.98 ns against a budget of 20 ns; with the op-amp in place out also follows the summing node's recovery through Cf.
    * - 7
      - The CPU time of the benches had no count and overran the 30-minute aim.
      - moderate
      - A count of periods for every bench, four parallel random sets, and an offset code computed from one measured step and confirmed by one run.
-     - The whole sign-off run took 16 minutes of spec simulation on 8 cores, with the mismatch rows of the latch.
+     - The whole CI run took 1170 s of wall time and 8307 CPU-seconds on 8 cores (see finding 23).
    * - 8
      - Replica stack headroom at slow_cold depends on device lengths.
      - open in the plan
@@ -142,7 +142,7 @@ The first transistor cut met every row on nominal devices. Read as a whole, its 
 Crossings
 ---------
 
-Each block's shortest bench was run once at the crossings of the specification's ranges, outside the sign-off (``make crossings``, benches/crossings.toml, nominal devices). The loop benches use the extracted op-amp core and every other bench is schematic. fast_hot_low_supply is ff at 1.08 V and 85 C. slow_cold_fast_passives is ss at 1.08 V and 0 C with the bcs rsil and cap_cmim, and fast_hot_slow_passives is ff at 1.32 V and 85 C with the wcs ones. No block stopped working and no row was missed.
+Each block's shortest bench was run once at the crossings of the specification's ranges, outside the sign-off (``make crossings``, benches/crossings.toml, nominal devices, run of 2026-12-26 on commit d71ea07 with the 45 ns reset, the 12-device row driver and the pmos trim tree). The column benches (settling, memory) and the loop benches use the extracted op-amp core and every other bench is schematic. fast_hot_low_supply is ff at 1.08 V and 85 C. slow_cold_fast_passives is ss at 1.08 V and 0 C with the bcs rsil and cap_cmim, and fast_hot_slow_passives is ff at 1.32 V and 85 C with the wcs ones. No block stopped working and no row was missed.
 
 .. list-table::
    :header-rows: 1
@@ -155,23 +155,29 @@ Each block's shortest bench was run once at the crossings of the specification's
      - fast_hot_slow_passives
      - Limit
    * - loopgain, phase margin (deg)
-     - 62.1
+     - 62.0
      - 59.2
      - 56.8
      - 64.8
      - at least 55
    * - loopgain_reset, phase margin (deg)
-     - 53.5
+     - 53.4
      - 46.0
      - 47.2
      - 53.3
      - at least 45
    * - settling (ns)
-     - 23.7
-     - 24.9
-     - 23.0
-     - 24.8
+     - 23.9
+     - 25.1
+     - 23.1
+     - 25.0
      - at most 60
+   * - memory (mV)
+     - 0.18
+     - 0.08
+     - 0.20
+     - 0.16
+     - at most 0.5
    * - zero_ratio (x gm1/Cc)
      - 1.10
      - 1.25
@@ -192,16 +198,16 @@ Each block's shortest bench was run once at the crossings of the specification's
      - reported
    * - trim_taps, worst tap against the divider ratio (uV)
      - 0.30
-     - 2.66
+     - 2.61
      - 0.26
      - 1.49
      - reported
-   * - reset_recharge, to 0.1 mV (ns)
-     - 17.0
-     - 9.5
-     - 13.9
-     - 12.7
-     - budget 20
+   * - reset_recharge after full scale, out to 0.1 mV after S_pre closes and summing node to 0.1 mV after the clk rise (ns)
+     - 23.3, 29.6
+     - 26.8, 38.9
+     - 25.5, 31.1
+     - 26.1, 28.2
+     - before S_rst opens near 45
    * - phase_gen, sequence errors and least gap (ns)
      - 0, 1.20
      - 0, 1.08
@@ -233,12 +239,12 @@ Each block's shortest bench was run once at the crossings of the specification's
      - 0
      - 0
 
-The least margin is the compute-phase phase margin at slow_cold_fast_passives, 1.8 degrees above the specification's 55 degrees, because the bcs cap_cmim lowers Cc and raises the crossover while the slow second stage keeps its pole. The reset loop at fast_hot_low_supply keeps 1.0 degree. The four loop benches and zero_ratio were run again at every crossing after Rc and M9 were widened to 3.25u/2u, and the figures above are from that run.
+The least margin is the compute-phase phase margin at slow_cold_fast_passives, 1.8 degrees above the specification's 55 degrees, because the bcs cap_cmim lowers Cc and raises the crossover while the slow second stage keeps its pole. The reset loop at fast_hot_low_supply keeps 1.0 degree, and it is also where the summing node takes longest to recover in reset, 38.9 ns, which leaves 6.6 ns before S_rst opens; the memory there is 0.08 mV.
 
 Mismatch
 --------
 
-These rows of the project's own run with fixed seeds in the sign-off, on the shortest bench that shows each case.
+These rows run with fixed seeds in the sign-off of the clean-clone CI run of 2026-12-26, on the shortest bench that shows each case.
 
 .. list-table::
    :header-rows: 1
@@ -251,11 +257,15 @@ These rows of the project's own run with fixed seeds in the sign-off, on the sho
    * - offset (the specification's)
      - output offset after trim, 16 seeds at typical over 0 to 85 C
      - at most 2 mV
-     - 1.93 mV worst (seed 1 at 85 C), 0.07 mV of margin, with the first conversion after the operating point left out (extracted core)
+     - 0.59 mV worst (seed 6 at 85 C, after a full-scale conversion), 1.41 mV of margin (extracted core)
+   * - offset_in_use
+     - the same runs, judged after a zero and after a full-scale conversion
+     - at most 1 mV
+     - 0.59 mV worst, 0.41 mV of margin (extracted core)
    * - loop_mismatch
      - compute-phase phase margin, 16 seeds at typical
      - at least 55 deg
-     - 61.4 to 63.1 deg, 6.4 deg of margin (extracted core)
+     - 61.5 to 62.8 deg, 6.5 deg of margin (extracted core)
    * - zero_mismatch
      - lead zero over gm1/Cc from the operating point, 16 seeds at slow_cold and fast_hot
      - 1.0 to 1.4
@@ -271,7 +281,7 @@ These rows of the project's own run with fixed seeds in the sign-off, on the sho
    * - latch_offset_low, _mid, _high
      - trip point at 0.32, 0.56 and 0.80 V, 16 seeds at slow_cold and fast_hot
      - sigma at most 2 mV
-     - sigma 1.61, 1.09 and 1.25 mV worst, 0.39 mV of margin at 0.32 V and slow_cold (schematic)
+     - sigma 1.62, 1.10 and 1.25 mV worst, 0.38 mV of margin at 0.32 V and slow_cold (schematic)
 
 Review of the model, the sequencer and the flow
 -----------------------------------------------
@@ -290,8 +300,8 @@ The model, the sequencer and its flow were read against the column's netlists an
    * - 11
      - The benches start from a DC operating point, and the first conversion after it lies 1.3 mV (typical) to 3.3 mV (fs_hot) from every later one. A model fitted to it reads the row step as 32.7 mV at fs_hot, and the offset bench judged a start-up figure.
      - serious
-     - The model's runs and both offset decks leave the first conversion out.
-     - Model bench in the sign-off run of the clean-clone CI run of 2026-12-25: the worst difference between model and transistors is 0.22 to 1.43 mV over the five corners (fs_hot worst, limit 5 mV), and the planted fault with one row wired to its neighbour's input raises it to 29.0 to 30.0 mV. Offset after trim, 16 seeds at typical over 0 to 85 C: 1.93 mV worst at 85 C (limit 2 mV), and -0.17 to +0.30 mV before trim at 27 C, where the first conversion had read -1.16 to -1.35 mV (extracted core).
+     - First fixed by leaving the first conversion out; that hid the memory of finding 17, and since the 45 ns reset no bench leaves a conversion out.
+     - Memory row (finding 17): the first conversion lies within 0.26 mV of a zero after a zero at every corner. Model bench: 0.06 to 0.26 mV between model and transistors over the five corners, first conversion included (limit 5 mV), and 29.8 mV at typical with the planted fault that wires one row to its neighbour's input.
    * - 12
      - The tester may take many microseconds to settle the thresholds. A sequencer that raised test as soon as it asked would strobe against the previous pattern's thresholds.
      - serious
@@ -301,12 +311,12 @@ The model, the sequencer and its flow were read against the column's netlists an
      - The toggle rule: the first clk rise after test resets and the second strobes. A sequencer that read the decision after the first rise, or changed test, pattern or thr_sel while clk is high, would judge an output that was never reset or move the rows within a conversion.
      - serious
      - Every sequencer flop takes the clk fall. Each threshold gets its own reset and strobe, and the decision is read at the fall after the strobing rise.
-     - sequencer bench: no output moved while clk was high, and a good column passes while stuck decisions, a 20 mV offset and a 4 percent gain error fail (failures = 0 in the same sign-off run, and 18 failed checks with the planted fault that expects the wrong value against the low threshold). On scratch copies, stepping on the rising edge gave 134 failed checks and reading the high threshold one fall early gave 14.
+     - sequencer bench (with the 45 ns high time since finding 17): no output moved while clk was high, and a good column passes while stuck decisions, a 20 mV offset and a 4 percent gain error fail (failures = 0 in the same sign-off run, and 18 failed checks with the planted fault that expects the wrong value against the low threshold). On scratch copies, stepping on the rising edge gave 134 failed checks and reading the high threshold one fall early gave 14.
    * - 14
      - test from a falling-edge flop moves just after the clk fall, when the phase generator's toggle latch closes, so a fast path could set the toggle at once.
      - moderate
      - The constraints ask test, pattern and thr_sel to move at least 1 ns after the fall, and the stock flow pads them.
-     - flow bench: hold slack 0.117 ns worst, at the fast corner, with 151 cells and no routing violation, in the same sign-off run. test reaches the column 1.24 ns after the fall at the fast corner.
+     - flow bench: hold slack 0.117 ns worst, at the fast corner, and setup slack 24.495 ns with the 45 ns high time, with 151 cells and no routing violation. test reaches the column 1.24 ns after the fall at the fast corner.
    * - 15
      - The stock flow's own SDC after global routing drops the 30 ns high time, so its later steps timed a 50 ns high phase and overstated setup slack by 20 ns on a trial design.
      - moderate
@@ -317,3 +327,53 @@ The model, the sequencer and its flow were read against the column's netlists an
      - moderate
      - rst_n clears every flop at once and is released on a clk fall through two flops.
      - sequencer bench: a reset during the half pattern clears the outputs and the next start passes. sequencer_reset in Icarus: unknown_outputs = 0 over five checks from 1 ns after rst_n falls to 24 clk periods after release.
+
+Review of the signed-off column
+-------------------------------
+
+The column with its drawn core, model, sequencer and datasheet was run again in a clean clone and read as a designer would, with conversions taken after a zero, a half-scale and a full-scale one. Findings 20 to 22 are left to later work and stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 17
+     - Every conversion remembered the one before it: after a full-scale conversion an output moved by about -1.1 mV at typical, -2.6 mV at fast_hot, +3.1 mV at fs_hot and +0.7 mV at slow_cold against the same output after a zero one. The summing node was still slewing and ringing from the kick at the start of reset when S_rst opened 30 ns later.
+     - serious
+     - clk high for 45 ns and low for 55 ns, so the summing node settles before S_rst opens (design notes, 'Memory of the previous conversion'). A memory bench of the project's own takes zero, half and full-scale outputs after a zero and after a full-scale conversion, and the first conversion against a zero after a zero.
+     - Memory row, at most 0.5 mV at every corner: 0.18, 0.18, 0.26, 0.18 and 0.09 mV at typical, slow_cold, fast_hot, sf_cold and fs_hot. reset_recharge after a full-scale conversion: the summing node is within 0.1 mV 29.6 to 31.9 ns after the clk rise at typical, slow_cold and fast_hot, 13.5 ns or more before S_rst opens (runs of 2026-12-25 and 2026-12-26).
+   * - 18
+     - The offset and INL benches judged each conversion after a zero or a neighbouring count and left the first conversion out, the kindest history.
+     - serious
+     - The offset bench reads zero rows after a full-scale and after a zero conversion at 0, 27 and 85 C and judges the worse. The INL takes 0, 16, 1, 15, 2, 14 and so on. No bench leaves the first conversion out.
+     - Offset row: 0.59 mV worst after trim over 16 seeds (limit 2 mV), at 85 C after a full-scale conversion. INL row: 0.053 mV worst, at typical (limit 7.5 mV). inl_measure has known-answer cases in the new order.
+   * - 19
+     - The offset after trim, 1.93 mV against 2 mV, was put down to the finite gain's drift. Runs with two seeds gave a drift bound to S_rst and to the seed, not linear in temperature.
+     - serious
+     - The cause is the reset residue of finding 17, which depends on temperature and mismatch; the 45 ns reset removes it. What is left is the finite gain's drift, about -0.3 mV from 27 to 85 C (design notes, 'Offset drift to 85 C'). A row of the project's own holds the offset after trim to 1 mV.
+     - Offset row of the project's own, at most 1 mV, 16 seeds, either history: 0.59 mV. switch_charge, the integrator with its op-amp and real loads: -1.03, -1.06 and -1.36 mV at zero rows at 0, 27 and 85 C (typical, run of 2026-12-25).
+   * - 20
+     - The model took offset, step and gain error from counts 0, 1 and 16 of a whole-column run with the same history as the sweep it is judged on, so it is a line through three points of that sweep.
+     - serious
+     - Open: parameters from block benches and a record of the model's own are later work.
+     - The model bench still runs as before, now without the warm-up conversion and with one sweep run: 0.06 to 0.26 mV.
+   * - 21
+     - bias_op read the open-loop gain at 100 Hz through a DC fixture that resonates near 6 Hz, and the plan's 66 dB is not reached.
+     - moderate
+     - Open: a gain reading clear of the fixture, and the gain brought to 66 dB, are later work.
+     - none yet
+   * - 22
+     - The sequencer's reset is asynchronous, so a reset while clk is high drops test outside the clk-low window that the toggle rule needs.
+     - minor
+     - Open: test, pattern and thr_sel to change only while clk is low under reset too, with a bench case, is later work.
+     - none yet
+   * - 23
+     - The CI run took about 13,000 CPU-seconds, near 108 minutes on a 2-core machine against a 120-minute limit.
+     - moderate
+     - The periods of every bench are counted and what no figure used is cut: the warm-up conversions, the settling bench's 240 ns after the sampling instant, the model's split sweep, the model fault's four extra corners, the latch benches' idle time. A 12-device row driver and a pmos-only trim tree take 254 devices out of the column, and most benches use reltol 3e-4, which moved no figure that was compared by more than 0.3 mV or 0.3 ns (design notes, 'Solver tolerance' and 'Sign-off run time').
+     - Clean-clone CI run of 2026-12-26: 8307 CPU-seconds by bash's ``times``, 1170 s of wall time on 8 cores.
