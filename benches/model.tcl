@@ -76,17 +76,11 @@ proc extract {script} {
     return $value
 }
 
-# The transistor sweep is one run, since a split one spends a conversion a part on the
-# count ahead. A part after the first would start with that count, not measured, so
-# that every count follows the same neighbour as in one long sweep.
-set sweep_parts {{0 16}}
-
-proc write_sweep {name first last} {
+# the transistor sweep, counts 0 to 16 in one run
+proc write_sweep {name} {
     global work
-    set lead [expr {$first > 0}]
-    set periods [expr {$last - $first + 1 + $lead}]
     # every plate is driven, so 3e-4 is tight enough
-    set lines [list "row-count sweep $first to $last" \
+    set lines [list "row-count sweep 0 to 16" \
         ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)" \
         ".include circuits/column.sp" ".include benches/include/bench_sources.sp" \
         ".include benches/include/column_fixture.sp" ".option method=gear reltol=3e-4"]
@@ -94,13 +88,8 @@ proc write_sweep {name first last} {
     # weights written to one, then row r on from the period that counts r + 1
     lappend lines "vwl_all wl_all 0 pwl(0 0 2n 0 2.2n {vdd} 10n {vdd} 10.2n 0)"
     for {set row 0} {$row < 16} {incr row} {
-        set period [expr {$row + 1 - $first + $lead}]
-        if {$period <= 0} {
-            lappend lines "vx$row x$row 0 {vdd}"
-        } else {
-            set time [expr {$period * 100 + 10}]
-            lappend lines "vx$row x$row 0 pwl(0 0 ${time}n 0 ${time}.2n {vdd})"
-        }
+        set time [expr {($row + 1) * 100 + 10}]
+        lappend lines "vx$row x$row 0 pwl(0 0 ${time}n 0 ${time}.2n {vdd})"
     }
     lappend lines "vlow low 0 0" "vtrimhigh trimhigh 0 {vdd}" "vthlo vth_lo 0 0.5" "vthhi vth_hi 0 0.5" \
         "vclk clk 0 pulse({vdd} 0 45n 0.2n 0.2n 54.8n 100n)"
@@ -111,9 +100,9 @@ proc write_sweep {name first last} {
     append ports " low low low low low low trimhigh low low low wl_all low vth_lo vth_hi out decision vdd"
     lappend lines "xfixture $ports column_fixture"
 
-    lappend lines ".control" "save out" "tran 0.5n [expr {$periods * 100}]n"
-    for {set count $first} {$count <= $last} {incr count} {
-        set time [expr {($count - $first + $lead) * 100 + 98}]
+    lappend lines ".control" "save out" "tran 0.5n 1700n"
+    for {set count 0} {$count <= 16} {incr count} {
+        set time [expr {$count * 100 + 98}]
         lappend lines "let out_count_$count = -1" "meas tran out_count_$count find v(out) at=${time}n" \
             "if out_count_$count gt 0" "  echo \"out_count_$count = \$&out_count_$count\"" "end"
     }
@@ -124,7 +113,7 @@ proc write_sweep {name first last} {
     close $channel
 }
 
-# block runs, the transistor sweep and the model's build, side by side
+# parameter runs, the transistor sweep and the model's build, side by side
 write_deck column "column parameters: counts 0, 1, 16, 15 and 16" benches/model/column_parameters.sp
 write_deck ladder "trim ladder at codes 16 and 0" benches/model/ladder_parameters.sp
 
@@ -132,11 +121,8 @@ set build [file join $work model_build]
 set runs [list \
     [start column [list ngspice -b [file join $work column.sp]]] \
     [start ladder [list ngspice -b [file join $work ladder.sp]]]]
-foreach part $sweep_parts {
-    lassign $part first last
-    write_sweep sweep_$first $first $last
-    lappend runs [start sweep_$first [list ngspice -b [file join $work sweep_$first.sp]]]
-}
+write_sweep sweep_0
+lappend runs [start sweep_0 [list ngspice -b [file join $work sweep_0.sp]]]
 lappend runs [start build [list verilator --binary --timing -Wall -Wno-DECLFILENAME -Wno-PINCONNECTEMPTY \
     --top-module sweep_bench -Mdir $build model/column_model.sv model/sweep_bench.sv]]
 set logs [dict create]
@@ -171,15 +157,9 @@ close $channel
 
 # the transistors' sweep
 set transistors {}
-foreach part $sweep_parts {
-    lassign $part first last
-    set sweep [figures [dict get $logs sweep_$first]]
-    for {set count $first} {$count <= $last} {incr count} {
-        lappend transistors [figure $sweep out_count_$count]
-    }
-}
-if {[llength $transistors] != 17} {
-    fail "the sweep's parts give [llength $transistors] counts, not 17"
+set sweep [figures [dict get $logs sweep_0]]
+for {set count 0} {$count <= 16} {incr count} {
+    lappend transistors [figure $sweep out_count_$count]
 }
 
 lassign [extract {model_parameters::worst_difference $model $transistors}] worst where
