@@ -5,7 +5,7 @@ linearity against row count
 .include benches/include/bench_sources.sp
 .include benches/include/column_fixture.sp
 
-* weights written to one through wl_all, then counts 0 to 16 in an order that puts each after a distant one
+* weights written to one through wl_all, then counts 0 to 16 in a fixed shuffle, each after a distant one
 vwl_all wl_all 0 pwl(0 0 2n 0 2.2n {vdd} 10n {vdd} 10.2n 0)
 .include benches/include/inl_stimulus.sp
 vlow low 0 0

@@ -16,11 +16,15 @@ vlow low 0 0
 vtrimhigh trimhigh 0 {vdd}
 vthlo vth_lo 0 0.5
 vthhi vth_hi 0 0.5
-vclk clk 0 pulse({vdd} 0 45n 0.2n 0.2n 54.8n 100n)
+* 2 pF on the ibias pin is the worst of 0.5 to 10 pF, and signoff's --at sweeps it and the clk high time
+.param ibias_pin = 2p
+.param clk_high = 45n
+vclk clk 0 pulse({vdd} 0 {clk_high} 0.2n 0.2n {100n - clk_high - 0.2n} 100n)
 
 xfixture clk xlow xlow xlow xlow xlow xlow xlow xlow xhigh xhigh xhigh xhigh xhigh xhigh xhigh xhigh
 + low low low low low low low low low low low low low low low low
 + low low low low low low trimhigh low low low wl_all low vth_lo vth_hi out decision vdd column_fixture
++ ibias_pin={ibias_pin}
 
 .include benches/include/memory_measure.sp
 .end

@@ -13,8 +13,9 @@ vtrimhigh trimhigh 0 {vdd}
 vthlo vth_lo 0 0.5
 vthhi vth_hi 0 0.5
 
-* one reset and one compute phase, up to the clk rise where the load samples out
-vclk clk 0 pulse({vdd} 0 45n 0.2n 0.2n 54.8n 100n)
+* one 45 ns reset, then clk is held low past the next period's sampling instant,
+* so that the step's settled value is read after it has settled
+vclk clk 0 pwl(0 {vdd} 45n {vdd} 45.2n 0)
 
 xfixture clk x x x x x x x x x x x x x x x x
 + low low low low low low low low low low low low low low low low

@@ -32,10 +32,10 @@ Pins
      - ends of the trim ladder, 0.808 V and 0.792 V
    * - ibias
      - bias
-     - 10 uA drawn from the pin by the tester, for the op-amp and its replica
+     - 10 uA drawn from the pin by the tester, for the op-amp and its replica, with 0.5 to 10 pF on the pin
    * - clk
      - input
-     - conversion clock, 10 MHz, high for 45 ns (reset) and low for 55 ns (compute)
+     - conversion clock, 10 MHz, high for at least 45 ns (reset) and low for 55 ns (compute)
    * - x[15:0]
      - input
      - row inputs
@@ -106,6 +106,10 @@ A conversion takes one period of clk. The phase generator derives the switch pha
      - S_rst opens, then S_pre, then S_cmp closes and the rows whose weight and input are one step to vref.
    * - next clk rise
      - the output has settled and is sampled by the load (the benches read it at 98 ns of the period).
+
+clk must be high for at least 45 ns, the high time of every sign-off bench. A shorter reset leaves the summing node short of its final level when S_rst opens, and the next output then depends on the previous count. With 2 pF on the ibias pin the memory bench gives 0.29 mV at 45 ns (fast_hot), 0.25 mV at 42.5 ns (slow_cold) and 0.57 mV at 40 ns (fs_hot), against 0.5 mV (memory bench at the five corners, runs of 2026-12-26, extracted core). Only the memory row was run at 42.5 ns, so the datasheet's figures hold for 45 ns.
+
+The capacitance on the ibias pin sets how fast the op-amp's bias line recovers from the kick of each reset. Over 0.5 to 10 pF the memory of the previous conversion peaks at 2 pF at four of the five corners (0.29 mV at fast_hot), and at fs_hot it is largest at 10 pF with 0.14 mV (memory bench at 0.5, 1, 2, 3, 5 and 10 pF and the five corners, runs of 2026-12-26, extracted core). The memory bench runs at 2 pF and every other bench at 1 pF.
 
 Row inputs and weights must change only while clk is high, when the row lines are low. The output is
 
@@ -306,7 +310,7 @@ The figures below come from the sign-off run of the clean-clone CI run of 2026-1
      - fast
      - logic, stock flow
 
-Every accuracy figure includes the first conversion after power-up. The offset is judged at zero rows after a zero and after a full-scale conversion at 0, 27 and 85 C, and the worse counts. At 27 C the trimmed figure is the untrimmed output moved by the chosen code times the ladder step that the same run measures on vtrim, and at 0 and 85 C the column runs at the chosen code. The trim leaves at most 0.14 mV at 27 C after a zero conversion; the output after a full-scale conversion sits about 0.15 mV lower, and from 27 to 85 C the offset falls by about 0.3 mV, the drift of the finite-gain error, since the op-amp's open-loop gain is below the plan's 66 dB (design notes, 'Offset drift to 85 C'). The INL takes the counts in the order 0, 16, 1, 15, 2, 14 and so on, so that each follows a distant one.
+Every accuracy figure includes the first conversion after power-up. The offset is judged at zero rows after a zero and after a full-scale conversion at 0, 27 and 85 C, and the worse counts. At 27 C the trimmed figure is computed, not simulated: it is the untrimmed output moved by the chosen code times the ladder step that the same run measures on vtrim. At 0 and 85 C the column runs at the chosen code. A run of the column at the chosen code and 27 C on seeds 1 to 3 at typical agreed with the computed figure within 4.4 uV after either history (run of 2026-12-26, extracted core). The trim leaves at most 0.14 mV at 27 C after a zero conversion; the output after a full-scale conversion sits about 0.15 mV lower, and from 27 to 85 C the offset falls by about 0.3 mV, the drift of the finite-gain error, since the op-amp's open-loop gain is below the plan's 66 dB (design notes, 'Offset drift to 85 C'). The INL takes the counts in the fixed shuffle 9, 4, 10, 16, 8, 3, 12, 1, 15, 0, 5, 13, 6, 11, 2, 14, 7, in which each follows one at least five counts away and the previous count does not follow the count along a line, so the end-point line cannot take the memory of the previous conversion for gain.
 
 .. image:: loop_gain.png
    :alt: loop gain in the compute phase at fast_hot

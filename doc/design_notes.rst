@@ -116,7 +116,7 @@ Weight cell leaking into a floating plate
    Cause: a long nmos in the plate gate (1u/0.5u) leaks about 9 nA a micron with 0.6 V across it, which put 0.35 fC on the unit of a weight-zero row at fast_hot. Fix: the pmos (3u/0.2u) carries the 0.6 V level, and a short 0.3u nmos only pulls the plate back to ground, so a weight-zero row moves under 0.004 fC (column_slice).
 
 Charge injection of the switches with skewed phases
-   Cause: with on_b taken from one inverter and on from the next, on_b led by an inverter delay, and S_cmp injected 3.5 fC (8.8 mV on Cf). Fix: the phase generator makes every complement through an always-on transmission gate in place of an inverter, so both gates of a pair move together and the half-size dummies cancel the channel charge. The worst injection left was 0.9 fC at fast_hot (switch_charge, which then drove the switches from ideal sources). The bench now runs the integrator with its op-amp, sixteen rows and the ladder through the phase generator, and reads what the reset leaves at zero rows at the output: -0.84, -1.06 and -2.00 mV at slow_cold, typical and fast_hot, 0.34 to 0.80 fC on the 400 fF feedback capacitor (runs of 2026-12-25, extracted core).
+   Cause: with on_b taken from one inverter and on from the next, on_b led by an inverter delay, and S_cmp injected 3.5 fC (8.8 mV on Cf). Fix: the phase generator makes every complement through an always-on transmission gate in place of an inverter, so both gates of a pair move together and the half-size dummies cancel the channel charge. The worst injection left was 0.9 fC at fast_hot (switch_charge, which then drove the switches from ideal sources). The bench now runs the integrator with its op-amp, sixteen rows and the ladder through the phase generator, and reads the charge itself on the summing node (see 'Reset charge read from the output offset'): 0.043 to 0.143 fC over the five corners (runs of 2026-12-26, extracted core).
 
 Slow reset recharge
    Cause: vtrim sags to about 0.67 V when S_pre closes, so the tree's resistance limits the recharge, which took 19.7 ns at slow_cold. Fix: wider tree devices (20u to 56u at the five levels), S_pre at 16u and shorter rsil units; the recharge takes 17.0 ns at slow_cold (reset_recharge, which then drove the switches from ideal sources).
@@ -168,10 +168,10 @@ Model parameters from one history
    Cause: with the 30 ns reset the column's output depended on the previous conversion. Count 1 after a full-scale conversion and count 1 after count 1 differed by 0.8 mV at typical and by 2.0 mV, with the other sign, at fs_hot, so the parameter run met each count after the neighbour that the sweep gave it, and the model kept no history term. With the 45 ns reset the memory is at most 0.26 mV, and the model still keeps no history term. That the model's parameters come from a whole-column run, not from block runs, is open (design review, finding 20).
 
 Memory of the previous conversion
-   Cause: at the start of reset S_rst joins the op-amp output, still at the last result, to the summing node, and the rows fall on the same edge. After a zero conversion the output sits at 0.8 V and pulls the summing node up to 0.54 V within 5 ns; after a full-scale one the rows' fall pulls it down by about 0.24 V. The op-amp slews and rings out through the reset loop, and with a 30 ns reset the summing node was still 0.2 to 1.5 mV from its final level when S_rst opened, by an amount that depends on the previous count. That residue reaches the output multiplied by (Cf + Cs + Cp)/Cf, about 2.2. Diagnostic decks that saved the summing node, the op-amp output, ibias and vrc through a zero, zero, full, full, zero sequence found this (2026-12-25, extracted core, not kept): a conversion after a full-scale one read 1.10 mV below the same conversion after a zero one at typical and 3.15 mV above it at fs_hot. Tried on the same decks: a 40 ns reset left 0.18 mV at typical and 0.56 mV at fs_hot; a 40 ns reset with a 6u S_rst left 0.20 mV at fs_hot and 0.24 mV at slow_cold; a 45 ns reset left 0.09 to 0.23 mV over the five corners. A wider S_rst raised the reset loop's margin by only 1 degree (loopgain_reset at fast_hot, 47.2 to 48.3 degrees for 2u to 8u). What remains with the 45 ns reset is the op-amp's bias line: the ibias pin carries 1 pF of the tester's pin and about 1 pF of gates behind a 10 uA diode, it is kicked by the output's swing through the gate-drain capacitance of the second stage's load, and it recovers with a time constant near 20 ns. With that pin's capacitance cut to 0.1 pF in a diagnostic run, the memory at typical fell from 0.15 to 0.02 mV. Fix: clk is high for 45 ns (see 'Reset of 45 ns'). The memory bench runs zero, zero, full, full, zero, half, full and half-scale conversions and prints the largest difference between a count after a full-scale and after a zero conversion, and between the first conversion and a zero after a zero. Its row of the project's own holds it to 0.5 mV at every corner, and the sign-off run gives 0.18, 0.18, 0.26, 0.18 and 0.09 mV at typical, slow_cold, fast_hot, sf_cold and fs_hot (sign-off run of the clean-clone CI run of 2026-12-26, extracted core).
+   Cause: at the start of reset S_rst joins the op-amp output, still at the last result, to the summing node, and the rows fall on the same edge. After a zero conversion the output sits at 0.8 V and pulls the summing node up to 0.54 V within 5 ns; after a full-scale one the rows' fall pulls it down by about 0.24 V. The op-amp slews and rings out through the reset loop, and with a 30 ns reset the summing node was still 0.2 to 1.5 mV from its final level when S_rst opened, by an amount that depends on the previous count. That residue reaches the output multiplied by (Cf + Cs + Cp)/Cf, 2.06 at typical (see 'Reset charge read from the output offset'). Diagnostic decks that saved the summing node, the op-amp output, ibias and vrc through a zero, zero, full, full, zero sequence found this (2026-12-25, extracted core, not kept): a conversion after a full-scale one read 1.10 mV below the same conversion after a zero one at typical and 3.15 mV above it at fs_hot. Tried on the same decks: a 40 ns reset left 0.18 mV at typical and 0.56 mV at fs_hot; a 40 ns reset with a 6u S_rst left 0.20 mV at fs_hot and 0.24 mV at slow_cold; a 45 ns reset left 0.09 to 0.23 mV over the five corners. A wider S_rst raised the reset loop's margin by only 1 degree (loopgain_reset at fast_hot, 47.2 to 48.3 degrees for 2u to 8u). What remains with the 45 ns reset is the op-amp's bias line: the ibias pin carries 1 pF of the tester's pin and about 1 pF of gates behind a 10 uA diode, it is kicked by the output's swing through the gate-drain capacitance of the second stage's load, and it recovers with a time constant near 20 ns. With that pin's capacitance cut to 0.1 pF in a diagnostic run, the memory at typical fell from 0.15 to 0.02 mV. Fix: clk is high for 45 ns (see 'Reset of 45 ns'). The memory bench runs zero, zero, full, full, zero, half, full and half-scale conversions and prints the largest difference between a count after a full-scale and after a zero conversion, and between the first conversion and a zero after a zero. Its row of the project's own holds it to 0.5 mV at every corner, and the sign-off run gives 0.18, 0.18, 0.26, 0.18 and 0.09 mV at typical, slow_cold, fast_hot, sf_cold and fs_hot (sign-off run of the clean-clone CI run of 2026-12-26, extracted core).
 
 Offset drift to 85 C
-   Cause: the offset after trim of 1.93 mV at 85 C was given to the drift of the op-amp's finite gain, but it came from the same unfinished reset. The residue on the summing node at the end of a 30 ns reset depends on how fast the reset loop slews and rings, and so on temperature and on each seed's mismatch, and a trim chosen at 27 C cannot follow it. With nominal devices at typical a zero after a zero moved by -0.35 mV to 0 C and -0.92 mV to 85 C against 27 C, while the first conversion after the operating point, whose reset had settled, moved by +0.07 and -0.31 mV (diagnostic decks of 2026-12-25). The review's run with S_rst at 0.5 um length (-9.2 to -9.6 mV at 85 C) fits this cause, since a longer switch slows the reset loop further; that case was not rerun here. Fix: the 45 ns reset. What is left is the finite gain: the summing node moves by 0.47 mV at 27 C and 0.63 mV at 85 C between the end of reset and the sampling instant at zero rows, as the op-amp output moves from the summing-node level to 0.8 V, and that shift reaches the output about 1.7 times larger. The switch_charge bench, which runs the integrator with its op-amp, its sixteen rows and the ladder through the phase generator, gives -1.03, -1.06 and -1.36 mV at zero rows at 0, 27 and 85 C (typical, run of 2026-12-25, extracted core), the same drift as the whole column. The offset bench now judges zero rows after a full-scale and after a zero conversion at 0, 27 and 85 C on 16 seeds, and a row of the project's own holds the worse to 1 mV: 0.41 to 0.59 mV over the 16 seeds, the worst at 85 C after a full-scale conversion, and -0.46 to -0.28 mV at 85 C after a zero one (sign-off run of the clean-clone CI run of 2026-12-26, extracted core).
+   Cause: the offset after trim of 1.93 mV at 85 C was given to the drift of the op-amp's finite gain, but it came from the same unfinished reset. The residue on the summing node at the end of a 30 ns reset depends on how fast the reset loop slews and rings, and so on temperature and on each seed's mismatch, and a trim chosen at 27 C cannot follow it. With nominal devices at typical a zero after a zero moved by -0.35 mV to 0 C and -0.92 mV to 85 C against 27 C, while the first conversion after the operating point, whose reset had settled, moved by +0.07 and -0.31 mV (diagnostic decks of 2026-12-25). The review's run with S_rst at 0.5 um length (-9.2 to -9.6 mV at 85 C) fits this cause, since a longer switch slows the reset loop further; that case was not rerun here. Fix: the 45 ns reset. What is left is the finite gain: the summing node moves by 0.47 mV at 27 C and 0.63 mV at 85 C between the end of reset and the sampling instant at zero rows, as the op-amp output moves from the summing-node level to 0.8 V, and that shift reaches the output 2.06 times larger (see 'Reset charge read from the output offset'). The switch_charge bench, which runs the integrator with its op-amp, its sixteen rows and the ladder through the phase generator, gives -1.03, -1.06 and -1.36 mV at zero rows at 0, 27 and 85 C (typical, run of 2026-12-25, extracted core), the same drift as the whole column. The offset bench now judges zero rows after a full-scale and after a zero conversion at 0, 27 and 85 C on 16 seeds, and a row of the project's own holds the worse to 1 mV: 0.41 to 0.59 mV over the 16 seeds, the worst at 85 C after a full-scale conversion, and -0.46 to -0.28 mV at 85 C after a zero one (sign-off run of the clean-clone CI run of 2026-12-26, extracted core).
 
 Stock flow timed a symmetric clock
    Cause: after global routing the stock flow writes its own SDC with the clock rebuilt without its waveform, so every later step, 6_report.json included, timed clk as 50 ns high. On a trial design the flow read 38.9 ns of setup slack where the 30 ns high time leaves 18.9 ns. Fix: rtl/flow/restore_clock.tcl reads the design's constraints again before that SDC is written, and the flow's own slacks now agree with the corner slacks that the flow bench reads from 6_final.odb (9.495 ns setup, 0.117 ns hold, flow run of 2026-12-25).
@@ -181,3 +181,19 @@ Test raced the phase generator's toggle
 
 Numbers that Tcl takes for doubles
    Cause: `string is double` accepts inf, nan and hexadecimal, so a figure printed as nan or an unconstrained slack printed as INF would have read as a number. Fix: the figure readers of the benches and the flow accept plain decimals only, with tests for nan, inf and INF.
+
+Settling judged against its own sampling instant
+   Cause: the settling bench took its final value at the sampling instant (98 ns) and looked for the last crossing of the 3 mV band before it, so any smooth tail read at most 52.9 ns, under the 60 ns limit. A single-pole tail of 15 ns, still 14 mV short at 98 ns, would have read as settled. Fix: clk is held low after the first reset, the settled value is the mean output over 180 to 200 ns, and no figure is printed unless that mean moved by less than 0.3 mV against the 20 ns before it. settling_ns is judged against the settled value, only for a step within 15 mV of 480 mV, and sample_error_mv, the output at 98 ns against the settled value, has a row of the project's own at 3 mV. The measure's known-answer cases give 76.0 ns for the 15 ns single-pole tail, 52.1 ns for a tail that leaves the band at 38 ns and re-enters at 52 ns, and no figure for a 400 mV step or a drifting output. The column settles in 19.7 to 24.7 ns, and its output at the sampling instant is 0.001 to 0.034 mV from the settled value (settling runs of 2026-12-26 at the five corners, extracted core).
+
+Recharge judged against the end of its own reset
+   Cause: reset_recharge judged out and the summing node against their levels 0.5 ns before S_rst opens, so a reset that had not finished would still have settled to its own end value. Fix: the reset after the full-scale conversion is held for 300 ns, and the references are the mean over its last 50 ns, kept only if it lies within 10 uV of the mean 100 ns earlier. The instant at which S_rst opens in a normal 45 ns reset is taken from the first period's clk fall to rst fall delay, since the phase generator acts on clk edges only. The bench prints the summing node's error at that instant (sum_error_mv) beside the margins, and its known-answer cases include a tail still 0.5 mV away, which gives a margin of -16.1 ns. The summing node settles 8.6 ns before S_rst opens at fs_hot and 13.4 to 16.2 ns before at the other corners, and it is within 0.013 mV of its held level at that instant (reset_recharge runs of 2026-12-26, extracted core). The held reference moved the margins of the earlier bench by at most 0.33 ns.
+
+Reset charge read from the output offset
+   Cause: switch_charge reported -0.4 times the zero-row output offset as the reset's charge, but most of that offset is the finite gain's shift of the summing node, so a charge-injection regression of half a femtocoulomb could hide in it. Fix: the bench reads the charge on the summing node. Once S_rst opens the summing node is isolated, and with the row plates driven and out on the other plate of Cf its charge is Q = (Cf + Cs + Cp) Vs - Cf Vo, where Cs is the sixteen row units and Cp the op-amp input, S_rst and the wiring. Between the end of reset (0) and the sampling instant (1) the charge changes only by the charge q that the reset's switches leave, so
+
+   Vo1 - Vo0 = (Vs1 - Vs0)/beta - q/Cf, with 1/beta = (Cf + Cs + Cp)/Cf.
+
+   The op-amp sets where the summing node ends, whatever charge it holds, so Vs1 - Vs0 is the finite-gain shift and q reaches out through Cf alone. The bench takes each opening edge's charge as (Cf + Cs + Cp) times the step of the summing node less Cf times the step of out, with Cf + Cs + Cp from a second, 50 ns run that adds a 2 fC pulse to the isolated summing node and Cf from the kit's unit at the corner. It prints the charge, the finite-gain shift and the balance left over. At typical Cf + Cs + Cp is 825 fF, so 1/beta is 2.06 (2.04 to 2.09 over the five corners), the reset leaves 0.095 fC (0.043 to 0.143 fC) and the summing node moves by -0.46 mV (-0.43 to -0.84 mV). Of the output's move at typical the finite-gain shift gives -0.96 mV and the charge -0.24 mV, against a zero-row offset of -1.06 mV. The 0.12 to 0.18 mV that the balance leaves over the corners is the op-amp's bias line, which at the sampling instant still holds the input pair's tail 0.8 mV below its reset level; with the ibias pin's capacitance cut to 0.1 pF in a diagnostic run it fell to 0.014 mV (switch_charge runs of 2026-12-26, extracted core). A known-answer case with 0.5 fC more charge reads 0.5 fC more.
+
+INL order that turned the memory into gain
+   Cause: the INL order 0, 16, 1, 15, 2, 14 and so on makes each count's previous count a linear function of the count (17 - k below 9 and 16 - k above), and the first conversion behaves like one after full scale, so the memory of the previous conversion became a gain error that the end-point line removed. For outputs carrying 0.1 mV a previous count, that order leaves 0.1 mV of INL. Fix: the counts run in the fixed shuffle 9, 4, 10, 16, 8, 3, 12, 1, 15, 0, 5, 13, 6, 11, 2, 14, 7, in which every count follows one at least five counts away and the previous count lies up to 13.4 counts off the end-point line. benches/inl_stimulus.tcl checks both properties when it writes the stimulus, and the known-answer case with 0.1 mV a previous count reads 1.34 mV. The column's INL is now 0.07 to 0.18 mV over the five corners, against 0.03 to 0.05 mV in the earlier order (inl runs of 2026-12-26, extracted core).

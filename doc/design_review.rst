@@ -44,7 +44,7 @@ Plan review
      - The reset recharge of out through tap, mux and S_pre took most of the reset time.
      - moderate
      - Tap under 0.4 kOhm, a pmos tree and a 16u S_pre.
-     - ``make reset-recharge`` (slow_cold, after a full-scale conversion, with the op-amp and the summing node's loads since finding 17): out within 0.1 mV of its level at the end of reset 23.3 ns after S_pre closes, and the summing node 29.6 ns after the clk rise, 16.1 ns before S_rst opens (run of 2026-12-26). The earlier bench, from ideal sources, gave 16.98 ns against a budget of 20 ns; with the op-amp in place out also follows the summing node's recovery through Cf.
+     - ``make reset-recharge`` (slow_cold, after a full-scale conversion, with the op-amp and the summing node's loads since finding 17): out within 0.1 mV of its level in a reset held for 300 ns 23.3 ns after S_pre closes, and the summing node 29.4 ns after the clk rise, 16.2 ns before S_rst opens (run of 2026-12-26, since finding 24). The earlier bench, from ideal sources, gave 16.98 ns against a budget of 20 ns; with the op-amp in place out also follows the summing node's recovery through Cf.
    * - 7
      - The CPU time of the benches had no count and overran the 30-minute aim.
      - moderate
@@ -346,11 +346,11 @@ The column with its drawn core, model, sequencer and datasheet was run again in 
      - Every conversion remembered the one before it: after a full-scale conversion an output moved by about -1.1 mV at typical, -2.6 mV at fast_hot, +3.1 mV at fs_hot and +0.7 mV at slow_cold against the same output after a zero one. The summing node was still slewing and ringing from the kick at the start of reset when S_rst opened 30 ns later.
      - serious
      - clk high for 45 ns and low for 55 ns, so the summing node settles before S_rst opens (design notes, 'Memory of the previous conversion'). A memory bench of the project's own takes zero, half and full-scale outputs after a zero and after a full-scale conversion, and the first conversion against a zero after a zero.
-     - Memory row, at most 0.5 mV at every corner: 0.18, 0.18, 0.26, 0.18 and 0.09 mV at typical, slow_cold, fast_hot, sf_cold and fs_hot. reset_recharge after a full-scale conversion: the summing node is within 0.1 mV 29.6 to 31.9 ns after the clk rise at typical, slow_cold and fast_hot, 13.5 ns or more before S_rst opens (runs of 2026-12-25 and 2026-12-26).
+     - Memory row, at most 0.5 mV at every corner: 0.18, 0.18, 0.26, 0.18 and 0.09 mV at typical, slow_cold, fast_hot, sf_cold and fs_hot. reset_recharge after a full-scale conversion, against a reset held for 300 ns (finding 24): the summing node is within 0.1 mV 29.4 to 36.9 ns after the clk rise over the five corners, 8.6 ns (fs_hot) or more before S_rst opens (runs of 2026-12-26).
    * - 18
      - The offset and INL benches judged each conversion after a zero or a neighbouring count and left the first conversion out, the kindest history.
      - serious
-     - The offset bench reads zero rows after a full-scale and after a zero conversion at 0, 27 and 85 C and judges the worse. The INL takes 0, 16, 1, 15, 2, 14 and so on. No bench leaves the first conversion out.
+     - The offset bench reads zero rows after a full-scale and after a zero conversion at 0, 27 and 85 C and judges the worse. The INL took 0, 16, 1, 15, 2, 14 and so on, and since finding 25 a fixed shuffle. No bench leaves the first conversion out.
      - Offset row: 0.59 mV worst after trim over 16 seeds (limit 2 mV), at 85 C after a full-scale conversion. INL row: 0.053 mV worst, at typical (limit 7.5 mV). inl_measure has known-answer cases in the new order.
    * - 19
      - The offset after trim, 1.93 mV against 2 mV, was put down to the finite gain's drift. Runs with two seeds gave a drift bound to S_rst and to the seed, not linear in temperature.
@@ -377,3 +377,43 @@ The column with its drawn core, model, sequencer and datasheet was run again in 
      - moderate
      - The periods of every bench are counted and what no figure used is cut: the warm-up conversions, the settling bench's 240 ns after the sampling instant, the model's split sweep, the model fault's four extra corners, the latch benches' idle time. A 12-device row driver and a pmos-only trim tree take 254 devices out of the column, and most benches use reltol 3e-4, which moved no figure that was compared by more than 0.3 mV or 0.3 ns (design notes, 'Solver tolerance' and 'Sign-off run time').
      - Clean-clone CI run of 2026-12-26: 8307 CPU-seconds by bash's ``times``, 1170 s of wall time on 8 cores.
+
+Review of the benches
+---------------------
+
+The landed reset and offset work was run again in a clean clone and its benches were read as a designer would. The circuit met every row, but one locked row's bench could not fail and three figures did not measure what their names say.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 24
+     - The settling bench took its final value at the sampling instant and sought the last band crossing before it, so any smooth tail read under 52.9 ns and a 15 ns single-pole tail, 14 mV short at 98 ns, would have passed. reset_recharge judged the summing node against its own level 0.5 ns before S_rst opens.
+     - serious
+     - The settling bench holds clk low after the first reset and judges the step against its settled value, only for a step within 15 mV of 480 mV. sample_error_mv, the output at 98 ns against the settled value, has a row of the project's own at 3 mV. reset_recharge holds the reset for 300 ns and judges against the held levels (design notes, 'Settling judged against its own sampling instant' and 'Recharge judged against the end of its own reset').
+     - Settling row: 19.7 to 24.7 ns over the five corners (limit 60 ns). sample_error row: 0.034 mV worst, at fast_hot (limit 3 mV). Known-answer cases in tests/ngspice_tests.tcl: the 15 ns single-pole tail reads 76.0 ns and fails the row, a tail that re-enters the band at 52 ns reads 52.1 ns, and a 400 mV step or a drifting output gives no figure. reset_recharge at the five corners: the summing node settles 8.6 ns (fs_hot) to 16.2 ns before S_rst opens, and a case still 0.5 mV away reads a margin of -16.1 ns (runs of 2026-12-26, extracted core).
+   * - 25
+     - The INL order 0, 16, 1, 15 and so on made the previous count a linear function of the count, so the memory of the previous conversion became gain that the end-point line removed.
+     - moderate
+     - A fixed shuffle, first conversion included, in which the previous count lies up to 13.4 counts off the end-point line and every count follows one at least five away. benches/inl_stimulus.tcl checks both when it writes the stimulus.
+     - Known-answer case with 0.1 mV a previous count: 1.34 mV of INL (0.1 mV in the earlier order). INL row: 0.07 to 0.18 mV over the five corners (limit 7.5 mV; inl runs of 2026-12-26, extracted core).
+   * - 26
+     - The memory of the previous conversion depends on the capacitance at the ibias pin, which the benches held at 1 pF, and the datasheet gave no range for it.
+     - moderate
+     - The datasheet's pins table gives 0.5 to 10 pF for the ibias pin, and the memory bench runs at 2 pF, the worst point of that range.
+     - Memory bench over 0.5, 1, 2, 3, 5 and 10 pF at the five corners: 0.286 mV worst, at 2 pF and fast_hot (limit 0.5 mV; runs of 2026-12-26, extracted core).
+   * - 27
+     - switch_charge reported -0.4 times the zero-row output offset as the reset's charge, though most of that offset is the finite gain's shift, so half a femtocoulomb of extra injection could hide in it. The notes gave the factor from the summing node to out as 1.7 in one place and 2.2 in another.
+     - moderate
+     - The bench reads each opening edge's charge as the summing node's step times its capacitance, which a 2 fC calibration pulse measures, prints the finite-gain shift apart, and checks the charge balance. The notes derive one factor, (Cf + Cs + Cp)/Cf (design notes, 'Reset charge read from the output offset').
+     - switch_charge at the five corners: 0.043 to 0.143 fC, a factor of 2.04 to 2.09, finite-gain shift -0.43 to -0.84 mV on the summing node (runs of 2026-12-26, extracted core). Known-answer case with 0.5 fC more charge: 0.5 fC more.
+   * - 28
+     - The offset after trim at 27 C is computed, but the README and the datasheet worded it as a run. The datasheet gave no minimum clk high time, though a 40 ns reset left 0.56 mV of memory at fs_hot.
+     - minor
+     - Both documents say that the 27 C figure is computed and how it compares with a run at the chosen code. The datasheet states the minimum clk high time with its run.
+     - 27 C at the chosen code on seeds 1 to 3 at typical: within 4.4 uV of the computed figure after either history (run of 2026-12-26, extracted core). Memory bench at 2 pF with clk high for 40, 42.5 and 45 ns: 0.57 mV at 40 ns and fs_hot, 0.25 mV worst at 42.5 ns and 0.29 mV worst at 45 ns (runs of 2026-12-26, extracted core).

@@ -10,14 +10,24 @@ set cases {
     loop_margin_worst_last.sp phase_margin_deg 65.965 0.3
     loop_margin_worst_last.sp crossover_mhz 8.946 0.2
     loop_margin_no_crossover.sp phase_margin_deg absent 0
-    settling_exponential.sp settling_ns 25.355 0.1
+    settling_exponential.sp settling_ns 25.376 0.1
     settling_exponential.sp step_mv 480 0.1
+    settling_exponential.sp sample_error_mv 0 0.05
     settling_ringing_upper_last.sp settling_ns 28.181 0.1
     settling_ringing_lower_last.sp settling_ns 30.332 0.1
+    settling_ringing_late.sp settling_ns 52.109 0.1
+    settling_ringing_late.sp sample_error_mv 2.749 0.05
+    settling_single_pole_slow.sp settling_ns 76.128 0.25
+    settling_single_pole_slow.sp sample_error_mv 14.113 0.1
+    settling_short_step.sp settling_ns absent 0
+    settling_short_step.sp step_mv 400 0.1
+    settling_drifting.sp settling_ns absent 0
+    settling_drifting.sp sample_error_mv absent 0
     inl_bumps.sp inl_mv 2.0 0.01
     inl_dip.sp inl_mv 3.0 0.01
     inl_gain_error.sp inl_mv 0 0.01
     inl_gain_error.sp full_scale_mv 470 0.01
+    inl_previous_count.sp inl_mv 1.344 0.01
     column_measure_one_miss.sp worst_error_mv 4.0 0.01
     column_measure_one_miss.sp wrong_decisions 1 0
     column_measure_worst_first.sp worst_error_mv 6.0 0.01
@@ -38,6 +48,34 @@ set cases {
     memory_measure_first_worst.sp first_conversion_mv -0.45 0.005
     memory_measure_first_worst.sp memory_full_mv 0.3 0.005
     memory_measure_dead_output.sp memory_mv absent 0
+    recharge_measure_settled.sp recharge_ns 33.905 0.01
+    recharge_measure_settled.sp sum_settle_ns 28.519 0.01
+    recharge_measure_settled.sp reset_margin_ns 16.881 0.01
+    recharge_measure_settled.sp sum_error_mv -0.0034 0.001
+    recharge_measure_unfinished.sp sum_settle_ns 61.494 0.01
+    recharge_measure_unfinished.sp reset_margin_ns -16.094 0.01
+    recharge_measure_unfinished.sp sum_error_mv 0.5 0.001
+    recharge_measure_no_rst_fall.sp recharge_ns absent 0
+    recharge_measure_no_rst_fall.sp sum_settle_ns absent 0
+    recharge_measure_no_rst_fall.sp reset_margin_ns absent 0
+    recharge_measure_no_rst_fall.sp sum_error_mv absent 0
+    recharge_measure_drifting.sp reset_margin_ns absent 0
+    recharge_measure_drifting.sp sum_error_mv absent 0
+    charge_measure_known.sp reset_charge_fc 0.24 0.005
+    charge_measure_known.sp rst_charge_fc 0.2 0.005
+    charge_measure_known.sp pre_charge_fc 0.04 0.005
+    charge_measure_known.sp sum_capacitance_ff 800 0.5
+    charge_measure_known.sp finite_gain_shift_mv -0.5 0.001
+    charge_measure_known.sp zero_offset_mv -1.6 0.001
+    charge_measure_known.sp sum_to_out_factor 2 0.001
+    charge_measure_known.sp offset_residual_mv 0 0.001
+    charge_measure_larger.sp reset_charge_fc 0.74 0.005
+    charge_measure_larger.sp rst_charge_fc 0.7 0.005
+    charge_measure_larger.sp offset_residual_mv 1.25 0.001
+    charge_measure_no_edge.sp reset_charge_fc absent 0
+    charge_measure_no_edge.sp rst_charge_fc absent 0
+    charge_measure_no_edge.sp offset_residual_mv absent 0
+    charge_measure_no_edge.sp sum_capacitance_ff 800 0.5
 }
 
 set work [file join $root build tests]

@@ -1,9 +1,10 @@
-charge that the reset leaves on the summing node, read at the output
+charge that the reset's switches leave on the summing node, apart from the finite-gain shift
 .option method=gear reltol=1e-4
 .include circuits/integrator.sp
 .include circuits/column_row.sp
 .include benches/include/bench_sources.sp
 .include benches/include/loop_fixture.sp
+.csparam supply = {vdd}
 
 * the integrator with its op-amp, sixteen rows with weights of one, the ladder at code 16,
 * the load and the latch, switched by the phase generator from the tester's clock
@@ -19,18 +20,19 @@ vblb blb 0 0
 xfixture amp_out amp_out sum out rst rst_b pre pre_b cmp cmp_b row bl blb vdd loop_fixture
 crow row_phase 0 60f
 
+* calibration charge, off in the first run
+ical 0 sum pulse(0 0 0 20p 20p 1n 1)
+
 .control
-save out
+save sum out rst pre cmp
 tran 0.5n 200n
 
-* the second conversion, after a zero one, read where the load samples it at 198 ns
-let out_final = 0
-meas tran out_final find v(out) at=198n
-if out_final gt 0.7
-  let zero_offset_mv = (out_final - 0.8)*1000
-  let reset_charge_fc = -0.4*zero_offset_mv
-  echo "zero_offset_mv = $&zero_offset_mv"
-  echo "reset_charge_fc = $&reset_charge_fc"
-end
+* Cf from the kit's value of one of its twenty units at this corner
+* The instance reads 0 until a run has set up the circuit, so it is taken after the first one.
+let feedback_capacitance = 20*@c.xfixture.xint.xcf.xu1.c1[capacitance]
+let feedback_capacitance_ff = feedback_capacitance*1e15
+echo "feedback_capacitance_ff = $&feedback_capacitance_ff"
+
+.include benches/include/charge_measure.sp
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt bench_sources vdd vref vcm vrst_hi vrst_lo ibias
+.subckt bench_sources vdd vref vcm vrst_hi vrst_lo ibias ibias_pin=1p
 * supply and references through their source impedances, decoupled as on a probe card
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.5
@@ -22,5 +22,5 @@ cdecouple_lo vrst_lo 0 2p
 * bias current sink with its output resistance and pin capacitance
 ibiassrc ibias 0 10u
 rbias ibias 0 10meg
-cbias ibias 0 1p
+cbias ibias 0 {ibias_pin}
 .ends bench_sources

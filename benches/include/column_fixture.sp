@@ -2,8 +2,8 @@
 + x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + din we trim0 trim1 trim2 trim3 trim4 test pattern0 pattern1 wl_all thr_sel vth_lo_source vth_hi_source
-+ out decision vdd
-xsrc vdd vref vcm vrst_hi vrst_lo ibias bench_sources
++ out decision vdd ibias_pin=1p
+xsrc vdd vref vcm vrst_hi vrst_lo ibias bench_sources ibias_pin={ibias_pin}
 
 * clock and thresholds through the tester's source impedance
 rclk clk_source clk 50

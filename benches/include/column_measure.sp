@@ -1,6 +1,7 @@
 .control
 save out decision
-tran 0.5n 1.6u
+* the last decision is read 25 ns after the strobe of period 15
+tran 0.5n 1.53u
 
 * outputs at the end of each compute phase against 0.8 V less 30 mV a counted row
 compose periods values 0 1 2 3 4 6 8 10 12 14

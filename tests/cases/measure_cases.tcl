@@ -121,3 +121,12 @@ inl_case inl_bumps "inl measure on counts with a 2 mV bump at five and a 1 mV di
 inl_case inl_dip "inl measure on counts with a 1 mV bump at five and a 3 mV dip at twelve" \
     [line_levels 0.48 {5 0.001 12 -0.003}]
 inl_case inl_gain_error "inl measure on a straight line of 470 mV full scale" [line_levels 0.47]
+
+# each output 0.1 mV higher for every count of the conversion before it, the first taken as after full scale
+set previous 16
+set levels [line_levels 0.48]
+foreach count $inl_order {
+    dict set levels $count [expr {[dict get $levels $count] + 0.0001 * $previous}]
+    set previous $count
+}
+inl_case inl_previous_count "inl measure on outputs that carry 0.1 mV for each count of the previous conversion" $levels

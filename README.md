@@ -39,7 +39,7 @@ The column is hand-written SPICE in sg13_lv MOS, rsil and cap_cmim, and runs fro
 
 ## Results
 
-The figures below come from the sign-off run of 2026-12-26 (`signoff run signoff/wheelsum.toml`, run by `make test` in a clean clone of commit d71ea07 with an empty HOME), at the corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 85 C), sf_cold (sf, 1.08 V, 0 C) and fs_hot (fs, 1.08 V, 85 C). In the rows marked extracted core, the op-amp is its extracted layout (with wiring capacitance) and every other block is its schematic. The rows marked schematic simulate blocks that are not drawn. Rows marked model come from the real-number model in Verilator against the column with the extracted core, and rows marked logic from the sequencer's Verilator bench, its Icarus reset test and its stock OpenROAD flow. clk is high for 45 ns (reset) and low for 55 ns (compute) in every bench.
+The figures below come from the sign-off run of 2026-12-26 (`signoff run signoff/wheelsum.toml`, run by `make test` in a clean clone of commit d71ea07 with an empty HOME), at the corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 85 C), sf_cold (sf, 1.08 V, 0 C) and fs_hot (fs, 1.08 V, 85 C). In the rows marked extracted core, the op-amp is its extracted layout (with wiring capacitance) and every other block is its schematic. The rows marked schematic simulate blocks that are not drawn. Rows marked model come from the real-number model in Verilator against the column with the extracted core, and rows marked logic from the sequencer's Verilator bench, its Icarus reset test and its stock OpenROAD flow. clk is high for 45 ns (reset) and low for 55 ns (compute) in every bench, except that the settling bench holds clk low after its first reset and reset_recharge holds its second reset, so that each judges against a settled level.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -60,7 +60,7 @@ The figures below come from the sign-off run of 2026-12-26 (`signoff run signoff
 | Routing and antenna violations of the sequencer | 0 | 0 | | logic |
 | Sequencer setup and hold slack, 5 % derate | at least 0 | 24.495 and 0.117 ns | slow and fast | logic |
 
-Every accuracy figure includes the first conversion after the simulator's operating point. The offset is judged at zero rows after a zero and after a full-scale conversion, at 0, 27 and 85 C, and the worse counts; at 27 C it is the untrimmed output moved by the chosen code times the ladder step measured in the same run, and at 0 and 85 C the column runs at the chosen code. The INL takes the counts in the order 0, 16, 1, 15, 2, 14 and so on, each after a distant one, against the line through counts 0 and 16. Before trim the offset is the integrator's own, -1.06 mV at typical with nominal devices (switch_charge, run of 2026-12-25, extracted core), and code 18 brings every seed within 0.14 mV at 27 C after a zero conversion.
+Every accuracy figure includes the first conversion after the simulator's operating point. The offset is judged at zero rows after a zero and after a full-scale conversion, at 0, 27 and 85 C, and the worse counts. At 0 and 85 C the column runs at the chosen code. At 27 C the figure after trim is computed, not simulated: it is the untrimmed output moved by the chosen code times the ladder step measured in the same run. A run at the chosen code and 27 C on seeds 1 to 3 at typical agreed with it within 4.4 uV after either history (run of 2026-12-26, extracted core). The INL takes the counts in a fixed shuffle, each after one at least five counts away and with the previous count off any line in the count, against the line through counts 0 and 16. Before trim the offset is the integrator's own, -1.06 mV at typical with nominal devices, of which the finite gain's shift of the summing node gives -0.96 mV and the 0.095 fC that the reset's switches leave gives -0.24 mV (switch_charge, run of 2026-12-26, extracted core).
 
 Rows of the project's own, from the same run:
 
