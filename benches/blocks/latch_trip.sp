@@ -15,6 +15,7 @@ rinn inn_src inn 1k
 cinn inn 0 10f
 
 * one strobe from a driver like the phase generator output stage
+* The decision is read 20 ns after the strobe, 3 ns after the latest decision that the latch bench finds.
 vstrobe strobe_in 0 pulse({vdd} 0 5n 200p 200p 29.8n 100n)
 xdrv strobe_in strobe vdd 0 inv wn=1u wp=2u
 
@@ -50,17 +51,17 @@ while index lt 3
   let high = span
   alterparam vd = $&low
   reset
-  tran 0.2n 31n
+  tran 0.2n 26n
   let sample = -1
-  meas tran sample find v(decision) at=30n
+  meas tran sample find v(decision) at=25n
   if sample lt -0.5 or sample gt v(vdd)[0]/2
     let valid = 0
   end
   alterparam vd = $&high
   reset
-  tran 0.2n 31n
+  tran 0.2n 26n
   let sample = -1
-  meas tran sample find v(decision) at=30n
+  meas tran sample find v(decision) at=25n
   if sample lt v(vdd)[0]/2
     let valid = 0
   end
@@ -74,9 +75,9 @@ while index lt 3
     let middle = (low + high)/2
     alterparam vd = $&middle
     reset
-    tran 0.2n 31n
+    tran 0.2n 26n
     let sample = -1
-    meas tran sample find v(decision) at=30n
+    meas tran sample find v(decision) at=25n
     if sample lt -0.5
       let valid = 0
     end
