@@ -115,7 +115,7 @@ Row inputs and weights must change only while clk is high, when the row lines ar
 
     out = 0.8 V + offset + (trim - 16) x 0.5 mV - 30 mV x count x (1 + gain error)
 
-where count is the number of rows whose weight and input are both one. A conversion carries at most 0.26 mV of the one before it: a zero, half or full-scale output after a full-scale conversion and the same output after a zero one differ by 0.18, 0.18, 0.26, 0.18 and 0.09 mV at most at typical, slow_cold, fast_hot, sf_cold and fs_hot, and the first conversion after power-up lies as close to a later one (memory bench, sign-off run of the clean-clone CI run of 2026-12-26 (commit d71ea07), extracted core). The 45 ns reset is what lets the summing node settle before S_rst opens; with a 30 ns reset the same difference was 1.1 mV at typical and 3.2 mV at fs_hot.
+where count is the number of rows whose weight and input are both one. A conversion carries at most 0.29 mV of the one before it. With 2 pF on the ibias pin, a zero, half or full-scale output after a full-scale conversion and the same output after a zero one differ by 0.19, 0.20, 0.29, 0.23 and 0.09 mV at most at typical, slow_cold, fast_hot, sf_cold and fs_hot, and the first conversion after power-up lies as close to a later one (memory bench, sign-off run of the clean-clone CI run of 2026-12-26 on commit 7cc393e, extracted core). The 45 ns reset is what lets the summing node settle before S_rst opens. With a 30 ns reset the same difference was 1.1 mV at typical and 3.2 mV at fs_hot.
 
 .. image:: output_vs_count.png
    :alt: output against row count at the five corners
@@ -203,7 +203,7 @@ Once thr_ready is seen, a pattern takes four clk periods, and the synchronisers 
 Results
 -------
 
-The figures below come from the sign-off run of the clean-clone CI run of 2026-12-26 (commit d71ea07) (`signoff run signoff/wheelsum.toml`). In the rows marked extracted core, the op-amp is its extracted layout with wiring capacitance and every other block is its schematic with estimated wire loads. Rows marked model come from the real-number model in Verilator, and rows marked logic from the sequencer's own benches and its stock flow.
+The figures below come from the sign-off run of the clean-clone CI run of 2026-12-26 on commit 7cc393e (`signoff run signoff/wheelsum.toml`). The settling bench holds clk low after its reset and judges the full-scale step against the output settled over 180 to 200 ns, and its sample error is the output at 98 ns of the period against that settled value. In the rows marked extracted core, the op-amp is its extracted layout with wiring capacitance and every other block is its schematic with estimated wire loads. Rows marked model come from the real-number model in Verilator, and rows marked logic from the sequencer's own benches and its stock flow.
 
 .. list-table::
    :header-rows: 1
@@ -231,13 +231,13 @@ The figures below come from the sign-off run of the clean-clone CI run of 2026-1
      - extracted core
    * - Settling to 3 mV of a 480 mV step
      - at most 60 ns
-     - 24.6 ns
+     - 24.7 ns
      - fast_hot
      - extracted core
    * - INL, counts 0 to 16
      - at most 7.5 mV
-     - 0.053 mV
-     - typical
+     - 0.18 mV
+     - fast_hot
      - extracted core
    * - Offset after trim, 0 to 85 C, 16 seeds
      - at most 2 mV
@@ -274,9 +274,14 @@ The figures below come from the sign-off run of the clean-clone CI run of 2026-1
      - 0.26 mV
      - fast_hot
      - model and extracted core
-   * - Memory of the previous conversion
+   * - Memory of the previous conversion, 2 pF on ibias
      - at most 0.5 mV (own row)
-     - 0.26 mV
+     - 0.29 mV
+     - fast_hot
+     - extracted core
+   * - Output at the sampling instant against its settled value
+     - at most 3 mV (own row)
+     - 0.034 mV
      - fast_hot
      - extracted core
    * - Offset after trim, after either previous count
@@ -318,7 +323,7 @@ Every accuracy figure includes the first conversion after power-up. The offset i
 .. image:: settling.png
    :alt: settling of the full-scale step at fast_hot
 
-The plots are drawn by doc/plots.tcl (``make plots``, run of 2026-12-26 on commit d71ea07) from fresh inl, loopgain and settling runs with the extracted core. The output against row count is shown at the five corners with each corner's deviation from its end-point line. The loop gain is the compute phase at fast_hot, the corner of the least margin, at out = 0.56 V for all weights one and all weights zero. The settling plot is the full-scale step at fast_hot.
+The plots are drawn by doc/plots.tcl (``make plots``, run of 2026-12-26 on the benches of commit 7cc393e) from fresh inl, loopgain and settling runs with the extracted core. The output against row count is shown at the five corners with each corner's deviation from its end-point line. Each count there follows another in the INL's shuffle, so the deviation carries the memory of the previous conversion: count 5, which follows a zero conversion, lies highest. The loop gain is the compute phase at fast_hot, the corner of the least margin, at out = 0.56 V for all weights one and all weights zero. The settling plot is the full-scale step at fast_hot.
 
 Model
 -----

@@ -25,7 +25,7 @@ Trim range as built
    Five bits of 0.5 mV give 32 levels about code 16, so the trim reaches -8.0 mV at code 0 and +7.5 mV at code 31. The specification's range of plus and minus 8 mV is met on the negative side only, and the step of 0.5 mV is kept.
 
 Reset of 45 ns
-   The plan gave the reset 30 ns of the 100 ns period. At the start of reset the op-amp must move its output from the last result (0.32 to 0.8 V) to the summing-node level, and either that step (after a low count) or the rows' fall (after a high count) kicks the summing node by up to a quarter of a volt. The op-amp slews for about 6 ns and then rings out with the 47 to 53 degrees of the reset loop, so the summing node needs about 30 ns to come within 0.1 mV (reset_recharge bench, after a full-scale conversion: 29.6 ns at typical, 29.6 ns at slow_cold and 31.9 ns at fast_hot, runs of 2026-12-25 with the extracted core). clk is now high for 45 ns and low for 55 ns. The compute phase keeps more than twice the settling that it needs (24.6 ns worst, at fast_hot), the sampling instant stays at 98 ns of the period, and the sequencer's constraints give the clock a 45 ns high time.
+   The plan gave the reset 30 ns of the 100 ns period. At the start of reset the op-amp must move its output from the last result (0.32 to 0.8 V) to the summing-node level, and either that step (after a low count) or the rows' fall (after a high count) kicks the summing node by up to a quarter of a volt. The op-amp slews for about 6 ns and then rings out with the 47 to 53 degrees of the reset loop, so the summing node needs about 30 ns to come within 0.1 mV (reset_recharge bench, after a full-scale conversion: 29.6 ns at typical, 29.6 ns at slow_cold and 31.9 ns at fast_hot, runs of 2026-12-25 with the extracted core). clk is now high for 45 ns and low for 55 ns. The compute phase keeps more than twice the settling that it needs (24.7 ns worst, at fast_hot, against a held compute phase since 'Settling judged against its own sampling instant'), the sampling instant stays at 98 ns of the period, and the sequencer's constraints give the clock a 45 ns high time.
 
 Row driver of twelve devices
    The first row driver chose x or the pattern bit with four gates and drove the output stage through two inverters, 24 devices a row and 384 in the column. Two transmission gates now make the choice and the row-phase NAND drives the output stage directly, so a row driver has 12 devices. The row line still settles to 1 mV of vref within 1.7 ns at fs_hot (column_slice with 16 seeds, run of 2026-12-26), and the control_logic bench finds no wrong output at typical and slow_cold. The smaller row is meant for the drawn row, and it also shortens every whole-column simulation, since ngspice evaluates every PSP device at every step.
@@ -40,7 +40,7 @@ Solver tolerance
    Most benches now use reltol 3e-4 instead of 1e-4, which takes about a quarter off their simulation time: every whole-column bench where each plate is driven (inl, memory, settling, power, offset and the model's runs), the column bench, and the latch and column_slice benches, whose rows count decisions and cells in error. On the same decks 3e-4 moved the memory figure at typical from 0.165 to 0.170 mV, the INL at fast_hot from 0.032 to 0.029 mV, the settling time at fast_hot from 24.39 to 24.65 ns and the latch's offset sigma at 0.32 V and slow_cold from 1.613 to 1.621 mV, and it changed no decision and no cell state (runs of 2026-12-25 and 2026-12-26, extracted core where the op-amp is in the bench). Where half the plates float (the column bench after its checkerboard write) it moved one output at fast_hot by 0.27 mV, far inside the 15 mV limit. column_random uses 2e-4, because at 3e-4 every one of its runs stopped with a time step too small during its first weight write (clean-clone CI run of 2026-12-26); at 2e-4 its worst error at typical moved from 0.956 to 0.942 mV. The loop benches keep 1e-4 and now sweep 100 kHz to 3 GHz at 20 points a decade, which moved the phase margins of the five corners by at most 0.03 degree. latch_trip takes 0.2 ns steps instead of 50 ps, strobes at 5 ns instead of 20 ns and brackets plus and minus 16 mV in nine halvings, the same 62.5 uV resolution as before; its sigmas at slow_cold with 16 seeds did not change. latch_window and column_slice take 1 ns steps instead of 0.2 ns; at fs_hot with 16 seeds no decision or cell state changed and the cells' write times moved by at most 0.01 ns (runs of 2026-12-26). The whole-column benches keep the 0.5 ns time step, because a 2 ns largest step moved the memory figure at fast_hot from 0.26 to 0.07 mV.
 
 Sign-off run time
-   A clean-clone CI run must stay within 2.5 CPU-hours, since a later machine may have only 2 cores. The clean-clone CI run of 2026-12-26 (commit d71ea07, 8 cores) took 1170 s of wall time and 8307 CPU-seconds as bash's `times` printed them at the end of .ci/run. Each simulation's CPU time was logged in that run by a wrapper around ngspice, which gives the shares below; the remaining 264 s are the flow, the Verilator and Icarus builds, KLayout, Magic, Netgen and the tests. The whole-column benches cost about 12 CPU-seconds a simulated 100 ns period, so their periods are counted: memory 8 a corner, inl 17, column 16, offset 9 a seed (3 at 27 C, and 3 at each of 0 and 85 C), the model 22 a corner (5 for its parameters and one sweep of 17), column_random 8 a pattern set, settling and power 1 each.
+   A clean-clone CI run must stay within 2.5 CPU-hours, since a later machine may have only 2 cores. The clean-clone CI run of 2026-12-26 on commit 7cc393e (8 cores) took 721 s of wall time and 4941 CPU-seconds as bash's `times` printed them at the end of .ci/run. The clean-clone run of commit d71ea07, whose benches differ only as listed below, took 1170 s and 8307 CPU-seconds, and a run of commit bbad3d9 on another machine took 1368 s and 9638 CPU-seconds, so the same decks have cost from 4941 to 9638 CPU-seconds. The shares below were logged in the d71ea07 run by a wrapper around ngspice; the remaining 264 s of that run are the flow, the Verilator and Icarus builds, KLayout, Magic, Netgen and the tests. The whole-column benches cost about 12 CPU-seconds a simulated 100 ns period in that run, so their periods are counted: memory 8 a corner, inl 17, column 16 (15.3 since commit 7cc393e), offset 9 a seed (3 at 27 C, and 3 at each of 0 and 85 C), the model 22 a corner (5 for its parameters and one sweep of 17), column_random 8 a pattern set, settling 1 (2 since commit 7cc393e) and power 1.
 
    .. list-table::
       :header-rows: 1
@@ -103,6 +103,8 @@ Sign-off run time
 
    Against the run before this one (28 min 21 s on 8 cores, and about 13,000 CPU-seconds as the review estimated it) the warm-up conversions are gone, the settling bench stops at the sampling instant instead of 340 ns, the power bench averages one period, the model's sweep is one run, the model fault is judged at typical alone, the latch_trip bench strobes at 5 ns, brackets plus and minus 16 mV and takes 0.2 ns steps, the latch_window bench strobes every 60 ns with the threshold_select cell alone, latch_window and column_slice take 1 ns steps, the row driver and the trim tree have 254 fewer devices, and most benches use the tolerance of 'Solver tolerance'.
 
+   Since the d71ea07 run the settling bench holds its compute phase to 200 ns (11.3 instead of 9.2 CPU-seconds at typical, decks run by hand on 2026-12-26), latch_trip reads its decision 20 ns after the strobe instead of 25 ns and ends each run at 26 ns, which left every trip point of 16 seeds at slow_cold and at fast_hot unchanged (runs of 2026-12-26), and the column bench ends at 1.53 us, just after its last decision is read. A largest step of 0.5 ns in latch_trip stopped one seed at fast_hot with a time step too small, so it keeps 0.2 ns. reset_recharge and switch_charge now simulate 400 ns and 250 ns, but no row uses them, so the sign-off does not run them.
+
 Switch parameter names
    The switch cell's NMOS length is the parameter lnmos, because ngspice reads ln as its logarithm function and stops on l={ln}.
 
@@ -162,13 +164,13 @@ Schematic fault that no longer reached the core
 
 
 First conversion after the operating point
-   Cause: every bench starts from a DC operating point in the reset phase, and with the 30 ns reset the first conversion after it lay 1.3 mV (typical) to 3.3 mV (fs_hot) away from every later conversion with the same inputs (five-conversion decks at typical and fs_hot, schematic with the extracted core, 2026-12-25). The operating point is a settled reset, and every later reset was not (see 'Memory of the previous conversion'). The benches then left the first conversion out, which hid the memory and gave the offset and INL figures of the kindest history. Fix: the 45 ns reset. The memory row now compares the first conversion with a zero after a zero at every corner, and with the difference at most 0.26 mV (fast_hot, sign-off run of the clean-clone CI run of 2026-12-26, extracted core) no bench leaves a conversion out.
+   Cause: every bench starts from a DC operating point in the reset phase, and with the 30 ns reset the first conversion after it lay 1.3 mV (typical) to 3.3 mV (fs_hot) away from every later conversion with the same inputs (five-conversion decks at typical and fs_hot, schematic with the extracted core, 2026-12-25). The operating point is a settled reset, and every later reset was not (see 'Memory of the previous conversion'). The benches then left the first conversion out, which hid the memory and gave the offset and INL figures of the kindest history. Fix: the 45 ns reset. The memory row now compares the first conversion with a zero after a zero at every corner, and with the difference at most 0.29 mV (fast_hot, 2 pF on the ibias pin, sign-off run of the clean-clone CI run of 2026-12-26 on commit 7cc393e, extracted core) no bench leaves a conversion out.
 
 Model parameters from one history
-   Cause: with the 30 ns reset the column's output depended on the previous conversion. Count 1 after a full-scale conversion and count 1 after count 1 differed by 0.8 mV at typical and by 2.0 mV, with the other sign, at fs_hot, so the parameter run met each count after the neighbour that the sweep gave it, and the model kept no history term. With the 45 ns reset the memory is at most 0.26 mV, and the model still keeps no history term. That the model's parameters come from a whole-column run, not from block runs, is open (design review, finding 20).
+   Cause: with the 30 ns reset the column's output depended on the previous conversion. Count 1 after a full-scale conversion and count 1 after count 1 differed by 0.8 mV at typical and by 2.0 mV, with the other sign, at fs_hot, so the parameter run met each count after the neighbour that the sweep gave it, and the model kept no history term. With the 45 ns reset the memory is at most 0.29 mV, and the model still keeps no history term. That the model's parameters come from a whole-column run, not from block runs, is open (design review, finding 20).
 
 Memory of the previous conversion
-   Cause: at the start of reset S_rst joins the op-amp output, still at the last result, to the summing node, and the rows fall on the same edge. After a zero conversion the output sits at 0.8 V and pulls the summing node up to 0.54 V within 5 ns; after a full-scale one the rows' fall pulls it down by about 0.24 V. The op-amp slews and rings out through the reset loop, and with a 30 ns reset the summing node was still 0.2 to 1.5 mV from its final level when S_rst opened, by an amount that depends on the previous count. That residue reaches the output multiplied by (Cf + Cs + Cp)/Cf, 2.06 at typical (see 'Reset charge read from the output offset'). Diagnostic decks that saved the summing node, the op-amp output, ibias and vrc through a zero, zero, full, full, zero sequence found this (2026-12-25, extracted core, not kept): a conversion after a full-scale one read 1.10 mV below the same conversion after a zero one at typical and 3.15 mV above it at fs_hot. Tried on the same decks: a 40 ns reset left 0.18 mV at typical and 0.56 mV at fs_hot; a 40 ns reset with a 6u S_rst left 0.20 mV at fs_hot and 0.24 mV at slow_cold; a 45 ns reset left 0.09 to 0.23 mV over the five corners. A wider S_rst raised the reset loop's margin by only 1 degree (loopgain_reset at fast_hot, 47.2 to 48.3 degrees for 2u to 8u). What remains with the 45 ns reset is the op-amp's bias line: the ibias pin carries 1 pF of the tester's pin and about 1 pF of gates behind a 10 uA diode, it is kicked by the output's swing through the gate-drain capacitance of the second stage's load, and it recovers with a time constant near 20 ns. With that pin's capacitance cut to 0.1 pF in a diagnostic run, the memory at typical fell from 0.15 to 0.02 mV. Fix: clk is high for 45 ns (see 'Reset of 45 ns'). The memory bench runs zero, zero, full, full, zero, half, full and half-scale conversions and prints the largest difference between a count after a full-scale and after a zero conversion, and between the first conversion and a zero after a zero. Its row of the project's own holds it to 0.5 mV at every corner, and the sign-off run gives 0.18, 0.18, 0.26, 0.18 and 0.09 mV at typical, slow_cold, fast_hot, sf_cold and fs_hot (sign-off run of the clean-clone CI run of 2026-12-26, extracted core).
+   Cause: at the start of reset S_rst joins the op-amp output, still at the last result, to the summing node, and the rows fall on the same edge. After a zero conversion the output sits at 0.8 V and pulls the summing node up to 0.54 V within 5 ns; after a full-scale one the rows' fall pulls it down by about 0.24 V. The op-amp slews and rings out through the reset loop, and with a 30 ns reset the summing node was still 0.2 to 1.5 mV from its final level when S_rst opened, by an amount that depends on the previous count. That residue reaches the output multiplied by (Cf + Cs + Cp)/Cf, 2.06 at typical (see 'Reset charge read from the output offset'). Diagnostic decks that saved the summing node, the op-amp output, ibias and vrc through a zero, zero, full, full, zero sequence found this (2026-12-25, extracted core, not kept): a conversion after a full-scale one read 1.10 mV below the same conversion after a zero one at typical and 3.15 mV above it at fs_hot. Tried on the same decks: a 40 ns reset left 0.18 mV at typical and 0.56 mV at fs_hot; a 40 ns reset with a 6u S_rst left 0.20 mV at fs_hot and 0.24 mV at slow_cold; a 45 ns reset left 0.09 to 0.23 mV over the five corners. A wider S_rst raised the reset loop's margin by only 1 degree (loopgain_reset at fast_hot, 47.2 to 48.3 degrees for 2u to 8u). What remains with the 45 ns reset is the op-amp's bias line: the ibias pin carries 1 pF of the tester's pin and about 1 pF of gates behind a 10 uA diode, it is kicked by the output's swing through the gate-drain capacitance of the second stage's load, and it recovers with a time constant near 20 ns. With that pin's capacitance cut to 0.1 pF in a diagnostic run, the memory at typical fell from 0.15 to 0.02 mV. Fix: clk is high for 45 ns (see 'Reset of 45 ns'). The memory bench runs zero, zero, full, full, zero, half, full and half-scale conversions and prints the largest difference between a count after a full-scale and after a zero conversion, and between the first conversion and a zero after a zero. Its row of the project's own holds it to 0.5 mV at every corner. With 1 pF on the ibias pin the sign-off run gave 0.18, 0.18, 0.26, 0.18 and 0.09 mV at typical, slow_cold, fast_hot, sf_cold and fs_hot (clean-clone CI run of commit d71ea07). Because the pin's capacitance sets how the bias line recovers, the memory bench was run at 0.5, 1, 2, 3, 5 and 10 pF at the five corners: the memory peaks at 2 pF at four corners (0.286 mV at fast_hot) and at 10 pF at fs_hot (0.139 mV), and it is smallest at 10 pF at the other four (runs of 2026-12-26, extracted core). The datasheet gives the pin 0.5 to 10 pF, and the memory bench runs at 2 pF: 0.19, 0.20, 0.29, 0.23 and 0.09 mV at the five corners (sign-off run of the clean-clone CI run of 2026-12-26 on commit 7cc393e, extracted core). At 2 pF a clk high time of 42.5 ns still holds the row (0.25 mV worst, at slow_cold), and 40 ns misses it at fs_hot (0.57 mV).
 
 Offset drift to 85 C
    Cause: the offset after trim of 1.93 mV at 85 C was given to the drift of the op-amp's finite gain, but it came from the same unfinished reset. The residue on the summing node at the end of a 30 ns reset depends on how fast the reset loop slews and rings, and so on temperature and on each seed's mismatch, and a trim chosen at 27 C cannot follow it. With nominal devices at typical a zero after a zero moved by -0.35 mV to 0 C and -0.92 mV to 85 C against 27 C, while the first conversion after the operating point, whose reset had settled, moved by +0.07 and -0.31 mV (diagnostic decks of 2026-12-25). The review's run with S_rst at 0.5 um length (-9.2 to -9.6 mV at 85 C) fits this cause, since a longer switch slows the reset loop further; that case was not rerun here. Fix: the 45 ns reset. What is left is the finite gain: the summing node moves by 0.47 mV at 27 C and 0.63 mV at 85 C between the end of reset and the sampling instant at zero rows, as the op-amp output moves from the summing-node level to 0.8 V, and that shift reaches the output 2.06 times larger (see 'Reset charge read from the output offset'). The switch_charge bench, which runs the integrator with its op-amp, its sixteen rows and the ladder through the phase generator, gives -1.03, -1.06 and -1.36 mV at zero rows at 0, 27 and 85 C (typical, run of 2026-12-25, extracted core), the same drift as the whole column. The offset bench now judges zero rows after a full-scale and after a zero conversion at 0, 27 and 85 C on 16 seeds, and a row of the project's own holds the worse to 1 mV: 0.41 to 0.59 mV over the 16 seeds, the worst at 85 C after a full-scale conversion, and -0.46 to -0.28 mV at 85 C after a zero one (sign-off run of the clean-clone CI run of 2026-12-26, extracted core).

@@ -301,7 +301,7 @@ The model, the sequencer and its flow were read against the column's netlists an
      - The benches start from a DC operating point, and the first conversion after it lies 1.3 mV (typical) to 3.3 mV (fs_hot) from every later one. A model fitted to it reads the row step as 32.7 mV at fs_hot, and the offset bench judged a start-up figure.
      - serious
      - First fixed by leaving the first conversion out; that hid the memory of finding 17, and since the 45 ns reset no bench leaves a conversion out.
-     - Memory row (finding 17): the first conversion lies within 0.26 mV of a zero after a zero at every corner. Model bench: 0.06 to 0.26 mV between model and transistors over the five corners, first conversion included (limit 5 mV), and 29.8 mV at typical with the planted fault that wires one row to its neighbour's input.
+     - Memory row (finding 17): the first conversion lies within 0.29 mV of a zero after a zero at every corner (2 pF on the ibias pin, clean-clone CI run of commit 7cc393e). Model bench: 0.06 to 0.26 mV between model and transistors over the five corners, first conversion included (limit 5 mV), and 29.8 mV at typical with the planted fault that wires one row to its neighbour's input.
    * - 12
      - The tester may take many microseconds to settle the thresholds. A sequencer that raised test as soon as it asked would strobe against the previous pattern's thresholds.
      - serious
@@ -346,12 +346,12 @@ The column with its drawn core, model, sequencer and datasheet was run again in 
      - Every conversion remembered the one before it: after a full-scale conversion an output moved by about -1.1 mV at typical, -2.6 mV at fast_hot, +3.1 mV at fs_hot and +0.7 mV at slow_cold against the same output after a zero one. The summing node was still slewing and ringing from the kick at the start of reset when S_rst opened 30 ns later.
      - serious
      - clk high for 45 ns and low for 55 ns, so the summing node settles before S_rst opens (design notes, 'Memory of the previous conversion'). A memory bench of the project's own takes zero, half and full-scale outputs after a zero and after a full-scale conversion, and the first conversion against a zero after a zero.
-     - Memory row, at most 0.5 mV at every corner: 0.18, 0.18, 0.26, 0.18 and 0.09 mV at typical, slow_cold, fast_hot, sf_cold and fs_hot. reset_recharge after a full-scale conversion, against a reset held for 300 ns (finding 24): the summing node is within 0.1 mV 29.4 to 36.9 ns after the clk rise over the five corners, 8.6 ns (fs_hot) or more before S_rst opens (runs of 2026-12-26).
+     - Memory row, at most 0.5 mV at every corner: 0.18, 0.18, 0.26, 0.18 and 0.09 mV at typical, slow_cold, fast_hot, sf_cold and fs_hot with 1 pF on the ibias pin, and 0.19, 0.20, 0.29, 0.23 and 0.09 mV with 2 pF since finding 26 (clean-clone CI run of commit 7cc393e). reset_recharge after a full-scale conversion, against a reset held for 300 ns (finding 24): the summing node is within 0.1 mV 29.4 to 36.9 ns after the clk rise over the five corners, 8.6 ns (fs_hot) or more before S_rst opens (runs of 2026-12-26).
    * - 18
      - The offset and INL benches judged each conversion after a zero or a neighbouring count and left the first conversion out, the kindest history.
      - serious
      - The offset bench reads zero rows after a full-scale and after a zero conversion at 0, 27 and 85 C and judges the worse. The INL took 0, 16, 1, 15, 2, 14 and so on, and since finding 25 a fixed shuffle. No bench leaves the first conversion out.
-     - Offset row: 0.59 mV worst after trim over 16 seeds (limit 2 mV), at 85 C after a full-scale conversion. INL row: 0.053 mV worst, at typical (limit 7.5 mV). inl_measure has known-answer cases in the new order.
+     - Offset row: 0.59 mV worst after trim over 16 seeds (limit 2 mV), at 85 C after a full-scale conversion. INL row: 0.053 mV worst, at typical, in that order, and 0.18 mV worst, at fast_hot, in the shuffle of finding 25 (limit 7.5 mV, clean-clone CI run of commit 7cc393e). inl_measure has known-answer cases in the new order.
    * - 19
      - The offset after trim, 1.93 mV against 2 mV, was put down to the finite gain's drift. Runs with two seeds gave a drift bound to S_rst and to the seed, not linear in temperature.
      - serious
@@ -381,7 +381,7 @@ The column with its drawn core, model, sequencer and datasheet was run again in 
 Review of the benches
 ---------------------
 
-The landed reset and offset work was run again in a clean clone and its benches were read as a designer would. The circuit met every row, but one locked row's bench could not fail and three figures did not measure what their names say.
+The landed reset and offset work was run again in a clean clone and its benches were read as a designer would. The circuit met every row, but one locked row's bench could not fail and three figures did not measure what their names say. The rows named below were then judged in the clean-clone CI run of 2026-12-26 on commit 7cc393e, whose verdict is SIGNOFF PASS on both configurations.
 
 .. list-table::
    :header-rows: 1

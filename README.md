@@ -39,15 +39,15 @@ The column is hand-written SPICE in sg13_lv MOS, rsil and cap_cmim, and runs fro
 
 ## Results
 
-The figures below come from the sign-off run of 2026-12-26 (`signoff run signoff/wheelsum.toml`, run by `make test` in a clean clone of commit d71ea07 with an empty HOME), at the corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 85 C), sf_cold (sf, 1.08 V, 0 C) and fs_hot (fs, 1.08 V, 85 C). In the rows marked extracted core, the op-amp is its extracted layout (with wiring capacitance) and every other block is its schematic. The rows marked schematic simulate blocks that are not drawn. Rows marked model come from the real-number model in Verilator against the column with the extracted core, and rows marked logic from the sequencer's Verilator bench, its Icarus reset test and its stock OpenROAD flow. clk is high for 45 ns (reset) and low for 55 ns (compute) in every bench, except that the settling bench holds clk low after its first reset and reset_recharge holds its second reset, so that each judges against a settled level.
+The figures below come from the sign-off run of 2026-12-26 (`signoff run signoff/wheelsum.toml`, run by `make test` in a clean clone of commit 7cc393e with an empty HOME), at the corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 85 C), sf_cold (sf, 1.08 V, 0 C) and fs_hot (fs, 1.08 V, 85 C). In the rows marked extracted core, the op-amp is its extracted layout (with wiring capacitance) and every other block is its schematic. The rows marked schematic simulate blocks that are not drawn. Rows marked model come from the real-number model in Verilator against the column with the extracted core, and rows marked logic from the sequencer's Verilator bench, its Icarus reset test and its stock OpenROAD flow. clk is high for 45 ns (reset) and low for 55 ns (compute) in every bench, except that the settling bench holds clk low after its first reset and reset_recharge holds its second reset, so that each judges against a settled level.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
 | Phase margin, compute phase | at least 55 deg | 59.5 deg | fast_hot | extracted core |
 | Phase-margin spread over the five corners | at most 12 deg (stretch 8) | 2.6 deg | | extracted core |
 | Phase margin in reset | at least 45 deg | 47.2 deg | fast_hot | extracted core |
-| Settling to 3 mV of a 480 mV step | at most 60 ns (stretch 40) | 24.6 ns | fast_hot | extracted core |
-| INL, counts 0 to 16 | at most 7.5 mV | 0.053 mV | typical | extracted core |
+| Settling to 3 mV of a 480 mV step | at most 60 ns (stretch 40) | 24.7 ns | fast_hot | extracted core |
+| INL, counts 0 to 16 | at most 7.5 mV | 0.18 mV | fast_hot | extracted core |
 | Offset after trim, 0 to 85 C, 16 seeds | at most 2 mV | 0.59 mV | typical, seed 6, 85 C, after a full-scale conversion | extracted core |
 | Offset before trim, 27 C, 16 seeds | reported | −1.12 to −0.94 mV | typical | extracted core |
 | Compute-mode power | at most 0.35 mW | 0.130 mW | typical | extracted core |
@@ -66,7 +66,8 @@ Rows of the project's own, from the same run:
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Memory of the previous conversion, and the first conversion against a later one | at most 0.5 mV | 0.26 mV | fast_hot | extracted core |
+| Memory of the previous conversion, and the first conversion against a later one, 2 pF on ibias | at most 0.5 mV | 0.29 mV | fast_hot | extracted core |
+| Output at the sampling instant against its settled value, full-scale step | at most 3 mV | 0.034 mV | fast_hot | extracted core |
 | Offset after trim, 0 to 85 C, 16 seeds, after either previous count | at most 1 mV | 0.59 mV | typical, seed 6, 85 C | extracted core |
 | Model against transistors at typical, the row the model fault is judged on | at most 5 mV | 0.17 mV | typical | model and extracted core |
 | Lead zero over gm1/Cc | 1.0 to 1.4 | 1.10 to 1.26 | slow_cold to fast_hot | extracted core |
@@ -76,7 +77,9 @@ Rows of the project's own, from the same run:
 | Self-test latch, wrong decisions 10 mV about each window threshold, 16 seeds | 0 | 0 | slow_cold and fast_hot | schematic |
 | Self-test latch offset sigma at 0.32, 0.56 and 0.80 V, 16 seeds | at most 2 mV | 1.62 mV | 0.32 V, slow_cold | schematic |
 
-The memory figure is the largest of four differences at each corner: zero, half and full-scale outputs after a full-scale conversion against the same after a zero one, and the first conversion after the operating point against a zero after a zero. It is 0.18, 0.18, 0.26, 0.18 and 0.09 mV at typical, slow_cold, fast_hot, sf_cold and fs_hot. With the earlier 30 ns reset the same difference was 1.1 mV at typical and 3.2 mV at fs_hot (doc/design_notes.rst, 'Memory of the previous conversion').
+The memory figure is the largest of four differences at each corner: zero, half and full-scale outputs after a full-scale conversion against the same after a zero one, and the first conversion after the operating point against a zero after a zero. With 2 pF on the ibias pin, the worst of 0.5 to 10 pF, it is 0.19, 0.20, 0.29, 0.23 and 0.09 mV at typical, slow_cold, fast_hot, sf_cold and fs_hot. With the earlier 30 ns reset the same difference was 1.1 mV at typical and 3.2 mV at fs_hot (doc/design_notes.rst, 'Memory of the previous conversion').
+
+The settling bench holds clk low after its reset and takes the settled output as the mean over 180 to 200 ns. The settling time is the last crossing of 3 mV about that value, and the sample error is the output at 98 ns, where the load samples it in a 100 ns period, against that value.
 
 The drawn core alone is judged by `signoff run signoff/opamp.toml`: DRC with no error, an LVS match, an area of 1016.1 um2 and a compute-phase phase margin of the core in its feedback network of 59.5 deg at worst, at fast_hot (core_loopgain, extracted core). Its verdict is SIGNOFF PASS.
 
@@ -86,9 +89,9 @@ The picture is made from the built GDS by `make picture`. The input pair sits in
 
 By design the trim reaches -8.0 mV at code 0 and +7.5 mV at code 31 in nominal steps of 0.5 mV, since five bits give 32 levels about code 16. With the ladder step of the transistors (0.4924 mV at typical) the model's trim sweep gives -7.88 to +7.39 mV about code 16 (`make model-records`, model, run of 2026-12-26).
 
-The verdict of the column's run is SIGNOFF PASS, and signoff/pending is empty. The four planted faults are caught: the short S_cmp nmos by the phase margin at slow_cold (53.97 deg), one row wired to its neighbour's input by the model agreement at typical (29.8 mV), the sequencer expecting the wrong value against the low threshold by its bench (18 failed checks), and the moved drain of the input pair by LVS of the drawn core.
+The verdict of the column's run is SIGNOFF PASS. signoff/pending holds one row, the multi-column macro that shares the replica bias, which is not built yet. The four planted faults are caught: the short S_cmp nmos by the phase margin at slow_cold (53.97 deg), one row wired to its neighbour's input by the model agreement at typical (29.8 mV), the sequencer expecting the wrong value against the low threshold by its bench (18 failed checks), and the moved drain of the input pair by LVS of the drawn core.
 
-The whole CI run (`.ci/run`, a clean clone of commit d71ea07 with an empty HOME, on 8 cores on 2026-12-26) took 19 min 30 s (1170 s) of wall time and 8307 CPU-seconds (2.31 CPU-hours: 8247.6 s user and 59.5 s system of its children, as bash's `times` at the end of .ci/run printed them), against a budget of 2.5 CPU-hours for a machine with 2 cores. Each bench's share is in doc/design_notes.rst ('Sign-off run time').
+The whole CI run (`.ci/run`, a clean clone of commit 7cc393e with an empty HOME, on 8 cores on 2026-12-26) took 12 min 1 s (721 s) of wall time and 4941 CPU-seconds (1.37 CPU-hours: 4888.6 s user and 52.6 s system of its children, as bash's `times` at the end of .ci/run printed them), against a budget of 2.5 CPU-hours (9,000 CPU-seconds) for a machine with 2 cores. Earlier clean-clone runs of nearly the same benches took 8307 CPU-seconds (commit d71ea07) and 9638 (commit bbad3d9, on another machine), so the CPU time of one set of benches differs widely between runs, and the budget is kept with that spread in mind. Each bench's share is in doc/design_notes.rst ('Sign-off run time').
 
 ## Getting started
 
