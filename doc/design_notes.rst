@@ -40,7 +40,7 @@ Solver tolerance
    Most benches now use reltol 3e-4 instead of 1e-4, which takes about a quarter off their simulation time: every whole-column bench where each plate is driven (inl, memory, settling, power, offset and the model's runs), the column bench, and the latch and column_slice benches, whose rows count decisions and cells in error. On the same decks 3e-4 moved the memory figure at typical from 0.165 to 0.170 mV, the INL at fast_hot from 0.032 to 0.029 mV, the settling time at fast_hot from 24.39 to 24.65 ns and the latch's offset sigma at 0.32 V and slow_cold from 1.613 to 1.621 mV, and it changed no decision and no cell state (runs of 2026-12-25 and 2026-12-26, extracted core where the op-amp is in the bench). Where half the plates float (the column bench after its checkerboard write) it moved one output at fast_hot by 0.27 mV, far inside the 15 mV limit. column_random uses 2e-4, because at 3e-4 every one of its runs stopped with a time step too small during its first weight write (clean-clone CI run of 2026-12-26); at 2e-4 its worst error at typical moved from 0.956 to 0.942 mV. The loop benches keep 1e-4 and now sweep 100 kHz to 3 GHz at 20 points a decade, which moved the phase margins of the five corners by at most 0.03 degree. latch_trip takes 0.2 ns steps instead of 50 ps, strobes at 5 ns instead of 20 ns and brackets plus and minus 16 mV in nine halvings, the same 62.5 uV resolution as before; its sigmas at slow_cold with 16 seeds did not change. latch_window and column_slice take 1 ns steps instead of 0.2 ns; at fs_hot with 16 seeds no decision or cell state changed and the cells' write times moved by at most 0.01 ns (runs of 2026-12-26). The whole-column benches keep the 0.5 ns time step, because a 2 ns largest step moved the memory figure at fast_hot from 0.26 to 0.07 mV.
 
 Sign-off run time
-   A clean-clone CI run must stay within 2.5 CPU-hours, since a later machine may have only 2 cores. The clean-clone CI run of 2026-12-26 on commit 7cc393e (8 cores) took 721 s of wall time and 4941 CPU-seconds as bash's `times` printed them at the end of .ci/run. The clean-clone run of commit d71ea07, whose benches differ only as listed below, took 1170 s and 8307 CPU-seconds, and a run of commit bbad3d9 on another machine took 1368 s and 9638 CPU-seconds, so the same decks have cost from 4941 to 9638 CPU-seconds. The shares below were logged in the d71ea07 run by a wrapper around ngspice; the remaining 264 s of that run are the flow, the Verilator and Icarus builds, KLayout, Magic, Netgen and the tests. The whole-column benches cost about 12 CPU-seconds a simulated 100 ns period in that run, so their periods are counted: memory 8 a corner, inl 17, column 16 (15.3 since commit 7cc393e), offset 9 a seed (3 at 27 C, and 3 at each of 0 and 85 C), the model 22 a corner (5 for its parameters and one sweep of 17), column_random 8 a pattern set, settling 1 (2 since commit 7cc393e) and power 1.
+   A clean-clone CI run must stay within 2.5 CPU-hours, since a later machine may have only 2 cores. The clean-clone CI run of 2026-12-26 on commit 05160ff (8 cores) took 740 s of wall time and 4983 CPU-seconds as bash's `times` printed them at the end of .ci/run, and the run of commit 7cc393e, with the same benches, 721 s and 4941 CPU-seconds. The clean-clone run of commit d71ea07, whose benches differ only as listed below, took 1170 s and 8307 CPU-seconds, and a run of commit bbad3d9 on another machine took 1368 s and 9638 CPU-seconds, so the same decks have cost from 4941 to 9638 CPU-seconds. The shares below were logged in the d71ea07 run by a wrapper around ngspice; the remaining 264 s of that run are the flow, the Verilator and Icarus builds, KLayout, Magic, Netgen and the tests. The whole-column benches cost about 12 CPU-seconds a simulated 100 ns period in that run, so their periods are counted: memory 8 a corner, inl 17, column 16 (15.3 since commit 7cc393e), offset 9 a seed (3 at 27 C, and 3 at each of 0 and 85 C), the model 22 a corner (5 for its parameters and one sweep of 17), column_random 8 a pattern set, settling 1 (2 since commit 7cc393e) and power 1.
 
    .. list-table::
       :header-rows: 1

@@ -91,7 +91,7 @@ By design the trim reaches -8.0 mV at code 0 and +7.5 mV at code 31 in nominal s
 
 The verdict of the column's run is SIGNOFF PASS. signoff/pending holds one row, the multi-column macro that shares the replica bias, which is not built yet. The four planted faults are caught: the short S_cmp nmos by the phase margin at slow_cold (53.97 deg), one row wired to its neighbour's input by the model agreement at typical (29.8 mV), the sequencer expecting the wrong value against the low threshold by its bench (18 failed checks), and the moved drain of the input pair by LVS of the drawn core.
 
-The whole CI run (`.ci/run`, a clean clone of commit 7cc393e with an empty HOME, on 8 cores on 2026-12-26) took 12 min 1 s (721 s) of wall time and 4941 CPU-seconds (1.37 CPU-hours: 4888.6 s user and 52.6 s system of its children, as bash's `times` at the end of .ci/run printed them), against a budget of 2.5 CPU-hours (9,000 CPU-seconds) for a machine with 2 cores. Earlier clean-clone runs of nearly the same benches took 8307 CPU-seconds (commit d71ea07) and 9638 (commit bbad3d9, on another machine), so the CPU time of one set of benches differs widely between runs, and the budget is kept with that spread in mind. Each bench's share is in doc/design_notes.rst ('Sign-off run time').
+The whole CI run (`.ci/run`, a clean clone of commit 05160ff with an empty HOME, on 8 cores on 2026-12-26) took 12 min 20 s (740 s) of wall time and 4983 CPU-seconds (1.38 CPU-hours: 4930.3 s user and 52.9 s system of its children, as bash's `times` at the end of .ci/run printed them), against a budget of 2.5 CPU-hours (9,000 CPU-seconds) for a machine with 2 cores. Its verdicts were SIGNOFF PASS on both configurations, with the lock compared, and every figure equal to the run of commit 7cc393e above, whose benches are the same (721 s and 4941 CPU-seconds). Earlier clean-clone runs of nearly the same benches took 8307 CPU-seconds (commit d71ea07) and 9638 (commit bbad3d9, on another machine), so the CPU time of one set of benches differs widely between runs, and the budget is kept with that spread in mind. Each bench's share is in doc/design_notes.rst ('Sign-off run time').
 
 ## Getting started
 
