@@ -11,6 +11,9 @@ if {[lsort -integer $order] ne [lsort -integer [list 0 1 2 3 4 5 6 7 8 9 10 11 1
 set previous 16
 foreach count $order {
     set previous_of($count) $previous
+    if {$count != [lindex $order 0] && abs($count - $previous) < 5} {
+        error "count $count follows $previous, fewer than five counts away"
+    }
     set previous $count
 }
 set residue 0

@@ -2,7 +2,7 @@
 save out
 tran 0.5n 200n
 
-* the step starts with the clk fall at 45.1 ns; the load samples out at 98 ns of a 100 ns period
+* the step starts with the clk fall at 45.1 ns, and the load samples out at 98 ns of a 100 ns period
 * settled value and drift over the last 40 ns of the held compute phase
 meas tran start find v(out) at=44n
 meas tran early avg v(out) from=160n to=180n
