@@ -76,6 +76,12 @@ set cases {
     charge_measure_no_edge.sp rst_charge_fc absent 0
     charge_measure_no_edge.sp offset_residual_mv absent 0
     charge_measure_no_edge.sp sum_capacitance_ff 800 0.5
+    open_loop_flat.sp gain_low_db 66.021 0.01
+    open_loop_flat.sp gain_high_db 66.021 0.01
+    open_loop_resonant.sp gain_low_db absent 0
+    open_loop_resonant.sp gain_high_db absent 0
+    open_loop_saturating.sp gain_low_db 63.134 0.01
+    open_loop_saturating.sp gain_high_db absent 0
 }
 
 set work [file join $root build tests]
