@@ -14,6 +14,7 @@ if {[catch {
         iverilog -g2012 -s reset_bench -o $image rtl/sequencer.sv benches/logic/reset_bench.sv
     set text [sequencer::run vvp [file join $work run.log] vvp -n $image]
     set unknown [sequencer::read_count $text unknown_outputs]
+    set wrong [sequencer::read_count $text wrong_outputs]
 } message]} {
     puts stderr "sequencer_reset: $message"
     exit 1
@@ -25,3 +26,4 @@ foreach line [split $text \n] {
     }
 }
 puts "unknown_outputs = $unknown"
+puts "wrong_outputs = $wrong"

@@ -34,9 +34,18 @@ module sequencer (
     } step_name;
 
     step_name   step;
+    step_name   step_next;
     logic       failed;
+    logic       failed_next;
+    logic       thr_req_next;
+    logic [1:0] thr_pattern_next;
+    logic       done_next;
+    logic       pass_next;
     logic [1:0] reset_sync;
+    // reset_n clears the sequencer at once and the column controls at a clk fall
+    /* verilator lint_off SYNCASYNCNET */
     logic       reset_n;
+    /* verilator lint_on SYNCASYNCNET */
     logic [2:0] start_sync;
     logic       start_edge;
     logic [1:0] ready_sync;
@@ -68,82 +77,103 @@ module sequencer (
 
     // test steps
     // A start while a test runs is ignored. Only IDLE and REPORT take it.
+    always_comb begin
+        step_next        = step;
+        failed_next      = failed;
+        thr_req_next     = thr_req;
+        thr_pattern_next = thr_pattern;
+        done_next        = done;
+        pass_next        = pass;
+
+        case (step)
+            IDLE, REPORT:
+                if (start_edge) begin
+                    step_next   = WRITE;
+                    failed_next = 1'b0;
+                    done_next   = 1'b0;
+                    pass_next   = 1'b0;
+                end
+
+            // one period with test low, ending at the fall after a reset phase, so the cells finish writing while the row lines are low
+            WRITE:
+                step_next = RELEASE;
+
+            // the previous request must be released before the next one is raised
+            RELEASE:
+                if (!ready) begin
+                    if (thr_pattern > LAST) begin
+                        step_next        = REPORT;
+                        thr_pattern_next = ZERO;
+                        done_next        = 1'b1;
+                        pass_next        = !failed;
+                    end else begin
+                        step_next    = REQUEST;
+                        thr_req_next = 1'b1;
+                    end
+                end
+
+            REQUEST:
+                if (ready) step_next = ARM_LOW;
+
+            // the toggle resets on the next rise and strobes on the one after
+            ARM_LOW:
+                step_next = STROBE_LOW;
+
+            STROBE_LOW: begin
+                if (decision != ABOVE_LOW) failed_next = 1'b1;
+                step_next = ARM_HIGH;
+            end
+
+            ARM_HIGH:
+                step_next = STROBE_HIGH;
+
+            STROBE_HIGH: begin
+                if (decision != ABOVE_HIGH) failed_next = 1'b1;
+                step_next        = RELEASE;
+                thr_req_next     = 1'b0;
+                thr_pattern_next = thr_pattern + 2'b01;
+            end
+
+            default:
+                step_next = IDLE;
+        endcase
+    end
+
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) begin
             step        <= IDLE;
             failed      <= 1'b0;
             thr_req     <= 1'b0;
             thr_pattern <= ZERO;
-            test        <= 1'b0;
-            thr_sel     <= 1'b0;
-            wl_all      <= 1'b0;
             done        <= 1'b0;
             pass        <= 1'b0;
         end else begin
-            case (step)
-                IDLE, REPORT:
-                    if (start_edge) begin
-                        step   <= WRITE;
-                        failed <= 1'b0;
-                        done   <= 1'b0;
-                        pass   <= 1'b0;
-                        wl_all <= 1'b1;
-                    end
-
-                // one period with test low, ending at the fall after a reset phase, so the cells finish writing while the row lines are low
-                WRITE: begin
-                    step   <= RELEASE;
-                    wl_all <= 1'b0;
-                end
-
-                // the previous request must be released before the next one is raised
-                RELEASE:
-                    if (!ready) begin
-                        if (thr_pattern > LAST) begin
-                            step        <= REPORT;
-                            thr_pattern <= ZERO;
-                            done        <= 1'b1;
-                            pass        <= !failed;
-                        end else begin
-                            step    <= REQUEST;
-                            thr_req <= 1'b1;
-                        end
-                    end
-
-                REQUEST:
-                    if (ready) begin
-                        step <= ARM_LOW;
-                        test <= 1'b1;
-                    end
-
-                // the toggle resets on the next rise and strobes on the one after
-                ARM_LOW:
-                    step <= STROBE_LOW;
-
-                STROBE_LOW: begin
-                    if (decision != ABOVE_LOW) failed <= 1'b1;
-                    step    <= ARM_HIGH;
-                    thr_sel <= 1'b1;
-                end
-
-                ARM_HIGH:
-                    step <= STROBE_HIGH;
-
-                STROBE_HIGH: begin
-                    if (decision != ABOVE_HIGH) failed <= 1'b1;
-                    step        <= RELEASE;
-                    test        <= 1'b0;
-                    thr_sel     <= 1'b0;
-                    thr_req     <= 1'b0;
-                    thr_pattern <= thr_pattern + 2'b01;
-                end
-
-                default:
-                    step <= IDLE;
-            endcase
+            step        <= step_next;
+            failed      <= failed_next;
+            thr_req     <= thr_req_next;
+            thr_pattern <= thr_pattern_next;
+            done        <= done_next;
+            pass        <= pass_next;
         end
     end
 
-    assign pattern = thr_pattern;
+    // column controls
+    // These flops clear at a clk fall rather than at once, so that a reset asserted while clk is
+    // high reaches the column only after the fall. reset_n is asserted asynchronously and can be
+    // sampled as it changes, but such a flop resolves while clk is low and is cleared at the next fall.
+    always_ff @(negedge clk) begin
+        if (!reset_n) begin
+            test    <= 1'b0;
+            pattern <= ZERO;
+            thr_sel <= 1'b0;
+            wl_all  <= 1'b0;
+        end else begin
+            test    <= step_next == ARM_LOW || step_next == STROBE_LOW
+                       || step_next == ARM_HIGH || step_next == STROBE_HIGH;
+            pattern <= thr_pattern_next;
+            thr_sel <= step_next == ARM_HIGH || step_next == STROBE_HIGH;
+            wl_all  <= step_next == WRITE;
+        end
+    end
 
 endmodule

@@ -42,6 +42,7 @@ module sequencer_bench;
     real           release_delay_ns = 270.0;
     decision_fault stuck = NONE;
     logic          write_blocked = 1'b0;
+    int            expected_stale_reads = 0;
 
     // clock, high for the first 45 ns of each period
     initial clk = 1'b1;
@@ -111,12 +112,12 @@ module sequencer_bench;
         end
     end
 
-    // column inputs move only while clk is low
+    // column inputs move only while clk is low, under reset too
     int clock_high_changes;
 
     always begin
-        @(test or pattern or thr_sel);
-        if (clk && !resetting) clock_high_changes++;
+        @(test or pattern or thr_sel or wl_all);
+        if (clk) clock_high_changes++;
     end
 
     // four-phase handshake
@@ -162,6 +163,20 @@ module sequencer_bench;
             if (pattern != 2'(strobes / 2) || thr_sel != strobes[0] || strobes > 5) strobe_errors++;
             if (strobes < 6) strobe_out[strobes / 2] = out;
             strobes++;
+        end
+    end
+
+    // The bench takes its own comparison at each strobe, and the column's decision at the fall
+    // after it must match. A latch slower than that fall leaves the sequencer the previous decision.
+    int stale_reads;
+
+    always begin
+        @(posedge clk);
+        if (column.test && column.toggle) begin
+            logic expected;
+            expected = out > (thr_sel ? vth_hi : vth_lo);
+            @(negedge clk);
+            if (column_decision != expected) stale_reads++;
         end
     end
 
@@ -231,6 +246,7 @@ module sequencer_bench;
         strobes = 0;
         strobe_errors = 0;
         strobe_out = '{default: 0.0};
+        stale_reads = 0;
         writes = 0;
         write_errors = 0;
     endtask
@@ -254,13 +270,14 @@ module sequencer_bench;
         if (!held) errors++;
         if (requests != 3 || request_errors != 0) errors++;
         if (strobes != 6 || strobe_errors != 0) errors++;
+        if (stale_reads != expected_stale_reads) errors++;
         if (writes != 1 || write_errors != 0) errors++;
         if (!write_blocked && column.weight != '1) errors++;
         failures += errors;
 
-        $display("case %s: expects pass %0d, done %0d pass %0d held %0d, %0d requests, %0d strobes at %.3f %.3f %.3f V, %0d writes, weights %h: %s",
+        $display("case %s: expects pass %0d, done %0d pass %0d held %0d, %0d requests, %0d strobes at %.3f %.3f %.3f V, %0d stale reads, %0d writes, weights %h: %s",
                  name, expect_pass, finished, pass, held, requests, strobes, strobe_out[0], strobe_out[1], strobe_out[2],
-                 writes, column.weight, errors == 0 ? "ok" : $sformatf("%0d failed", errors));
+                 stale_reads, writes, column.weight, errors == 0 ? "ok" : $sformatf("%0d failed", errors));
     endtask
 
     task automatic run_case(input string name, input logic expect_pass, input real limit_ns);
@@ -275,10 +292,44 @@ module sequencer_bench;
         return {thr_req, thr_pattern, test, pattern, thr_sel, wl_all, done, pass} == '0;
     endfunction
 
-    initial begin
-        logic  cleared;
-        string verdict;
+    function automatic logic [4:0] column_outputs;
+        return {test, pattern, thr_sel, wl_all};
+    endfunction
 
+    // A reset 10 ns into a clk-high phase clears the tester outputs at once, and the column
+    // inputs hold until the clk fall. The case needs a column input set, or it proves nothing.
+    task automatic reset_while_high(input string name);
+        logic [4:0] at_reset;
+        logic       tester_cleared;
+        logic       column_held;
+        logic       cleared;
+        int         errors;
+
+        @(posedge clk);
+        #10 at_reset = column_outputs();
+        resetting = 1'b1;
+        rst_n = 1'b0;
+        #1 tester_cleared = {thr_req, thr_pattern, done, pass} == '0;
+        column_held = column_outputs() == at_reset;
+        #33 if (column_outputs() != at_reset) column_held = 1'b0;
+        @(negedge clk);
+        #1 cleared = outputs_cleared();
+        repeat (3) @(negedge clk);
+        if (!outputs_cleared()) cleared = 1'b0;
+        #23 rst_n = 1'b1;
+        resetting = 1'b0;
+
+        errors = 0;
+        if (at_reset == '0) errors++;
+        if (!tester_cleared) errors++;
+        if (!column_held) errors++;
+        if (!cleared) errors++;
+        failures += errors;
+        $display("case %s: test, pattern, thr_sel, wl_all %b, held until the fall %0d, tester outputs cleared at once %0d, all cleared after the fall %0d: %s",
+                 name, at_reset, column_held, tester_cleared, cleared, errors == 0 ? "ok" : $sformatf("%0d failed", errors));
+    endtask
+
+    initial begin
         rst_n = 1'b0;
         resetting = 1'b1;
         start = 1'b0;
@@ -302,6 +353,15 @@ module sequencer_bench;
 
         column.latch_delay_ns = 20.0;
         run_case("latch deciding 20 ns after the strobe", 1'b1, CASE_LIMIT_NS);
+        column.latch_delay_ns = 17.0;
+        run_case("latch deciding 17 ns after the strobe, the slowest the datasheet allows", 1'b1, CASE_LIMIT_NS);
+
+        // The decision then lands 5 ns after the reading fall, so each read gets the previous one.
+        // That is always the wrong value here, and a good column must read as failed with six stale reads.
+        column.latch_delay_ns = 50.0;
+        expected_stale_reads = 6;
+        run_case("latch deciding 50 ns after the strobe, after the reading fall", 1'b0, CASE_LIMIT_NS);
+        expected_stale_reads = 0;
         column.latch_delay_ns = 15.0;
 
         stuck = STUCK_HIGH;
@@ -334,22 +394,37 @@ module sequencer_bench;
         release_delay_ns = 5000.0;
         pulse_start();
         wait (test && thr_pattern == 2'b01);
-        @(posedge clk);
-        #10 resetting = 1'b1;
-        rst_n = 1'b0;
-        #1 cleared = outputs_cleared();
-        repeat (3) @(negedge clk);
-        if (!outputs_cleared()) cleared = 1'b0;
-        #23 rst_n = 1'b1;
-        resetting = 1'b0;
-        verdict = cleared ? "ok" : "1 failed";
-        if (!cleared) failures++;
-        $display("case reset during the half pattern: outputs cleared %0d: %s", cleared, verdict);
+        reset_while_high("reset during the half pattern");
         clear_weights();
         clear_run_counts();
         pulse_start();
         judge_run("start after that reset, thresholds still ready", 1'b1, CASE_LIMIT_NS);
         release_delay_ns = 270.0;
+
+        // reset at the strobe of the full-scale pattern against vth_hi
+        clear_weights();
+        repeat (3) @(negedge clk);
+        clear_run_counts();
+        pulse_start();
+        wait (test && thr_sel && thr_pattern == 2'b10);
+        @(posedge clk);
+        reset_while_high("reset at the full-scale strobe against vth_hi");
+        clear_weights();
+        clear_run_counts();
+        pulse_start();
+        judge_run("start after that reset", 1'b1, CASE_LIMIT_NS);
+
+        // reset while the write holds wl_all high
+        clear_weights();
+        repeat (3) @(negedge clk);
+        clear_run_counts();
+        pulse_start();
+        wait (wl_all);
+        reset_while_high("reset during the write");
+        clear_weights();
+        clear_run_counts();
+        pulse_start();
+        judge_run("start after the reset during the write", 1'b1, CASE_LIMIT_NS);
 
         run_case("good column again", 1'b1, CASE_LIMIT_NS);
 
