@@ -29,8 +29,9 @@ if {[catch {trim::read_figures $parameter_log} figures]} {
 }
 set arguments {}
 foreach {name plusarg scale} {
-    offset_mv offset_mv 1.0 row_step_mv row_step_mv 1.0 gain_error_pct gain_error 0.01
-    tau_ns tau_ns 1.0 trim_step_mv trim_step_mv 1.0
+    offset_mv offset_mv 1.0 row_step_mv row_step_mv 1.0 zero_row_step_mv zero_row_step_mv 1.0
+    gain_error_pct gain_error 0.01 tau_ns tau_ns 1.0 reset_tau_ns reset_tau_ns 1.0
+    memory_ppm memory 1e-6 trim_step_mv trim_step_mv 1.0
 } {
     if {[catch {trim::require $figures $name} value]} {
         fail $value

@@ -24,19 +24,23 @@ module column_model (
     // parameters from the block runs, nominal until given as plusargs
     real offset_mv = 0.0;
     real row_step_mv = 30.0;
+    real zero_row_step_mv = 0.0;
     real gain_error = 0.0;
     real tau_ns = 5.0;
     real trim_step_mv = 0.5;
     real reset_tau_ns = 3.0;
+    real memory = 0.0;
     real latch_delay_ns = 15.0;
 
     initial begin
         void'($value$plusargs("offset_mv=%f", offset_mv));
         void'($value$plusargs("row_step_mv=%f", row_step_mv));
+        void'($value$plusargs("zero_row_step_mv=%f", zero_row_step_mv));
         void'($value$plusargs("gain_error=%f", gain_error));
         void'($value$plusargs("tau_ns=%f", tau_ns));
         void'($value$plusargs("trim_step_mv=%f", trim_step_mv));
         void'($value$plusargs("reset_tau_ns=%f", reset_tau_ns));
+        void'($value$plusargs("memory=%f", memory));
         void'($value$plusargs("latch_delay_ns=%f", latch_delay_ns));
     end
 
@@ -85,31 +89,39 @@ module column_model (
     assign rows = test ? pattern_rows : x;
 
     // levels
-    real reset_level, start_level, target;
-    int  code, count;
+    real reset_level, start_level, target, previous_distance;
+    int  code, count, zero_count;
+    logic was_resetting;
 
     always_comb begin
         code = {27'd0, trim};
         count = $countones(weight & rows);
+        zero_count = $countones(~weight & rows);
         reset_level = RESET_LEVEL + 1e-3 * (offset_mv + (code - TRIM_CENTRE) * trim_step_mv);
     end
 
-    // The reset leaves part of the last output's distance from the reset level, and the
-    // rows' charge then moves the output from wherever the reset left it.
+    // The reset pulls out back to its level, and the next conversion starts from there plus the
+    // share of the last output's distance that the reset's residue on the summing node leaves.
+    // The rows' charge then moves the output from that start, short by the gain error.
     initial begin
         out = RESET_LEVEL;
         start_level = RESET_LEVEL;
         target = RESET_LEVEL;
+        previous_distance = 0.0;
+        was_resetting = 1'b1;
     end
 
     always #(TIME_STEP_NS) begin
         if (resetting) begin
+            if (!was_resetting) previous_distance = out - reset_level;
             out = reset_level + (out - reset_level) * $exp(-TIME_STEP_NS / reset_tau_ns);
-            start_level = out;
+            start_level = out + memory * previous_distance;
         end else begin
-            target = start_level - 1e-3 * row_step_mv * count * (1.0 + gain_error);
+            target = start_level
+                - 1e-3 * (row_step_mv * count + zero_row_step_mv * zero_count) * (1.0 + gain_error);
             out = target + (out - target) * $exp(-TIME_STEP_NS / tau_ns);
         end
+        was_resetting = resetting;
     end
 
     // self-test latch, strobed at the rise of a skipped period

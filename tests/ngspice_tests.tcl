@@ -52,6 +52,7 @@ set cases {
     recharge_measure_settled.sp sum_settle_ns 28.519 0.01
     recharge_measure_settled.sp reset_margin_ns 16.881 0.01
     recharge_measure_settled.sp sum_error_mv -0.0034 0.001
+    recharge_measure_settled.sp previous_out 0.32 0.0001
     recharge_measure_unfinished.sp sum_settle_ns 61.494 0.01
     recharge_measure_unfinished.sp reset_margin_ns -16.094 0.01
     recharge_measure_unfinished.sp sum_error_mv 0.5 0.001
@@ -82,6 +83,16 @@ set cases {
     open_loop_resonant.sp gain_high_db absent 0
     open_loop_saturating.sp gain_low_db 63.134 0.01
     open_loop_saturating.sp gain_high_db absent 0
+    row_charge_known.sp row_charge_one_fc 12.0 0.01
+    row_charge_known.sp row_charge_zero_fc 0.2 0.01
+    row_charge_lost_write.sp row_charge_one_fc absent 0
+    row_charge_lost_write.sp row_charge_zero_fc 0.2 0.01
+    capacitance_known.sp feedback_capacitance_ff 408 0.01
+    capacitance_known.sp unit_capacitance_ff 20 0.01
+    capacitance_known.sp feedback_to_units 1.02 0.0001
+    capacitance_open_unit.sp feedback_capacitance_ff 400 0.01
+    capacitance_open_unit.sp unit_capacitance_ff absent 0
+    capacitance_open_unit.sp feedback_to_units absent 0
 }
 
 set work [file join $root build tests]

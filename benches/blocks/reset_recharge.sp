@@ -1,4 +1,4 @@
-reset after a full-scale conversion, held until the summing node and out have settled
+reset after a full-scale or a zero conversion, held until the summing node and out have settled
 .option method=gear reltol=1e-4
 .include circuits/integrator.sp
 .include circuits/column_row.sp
@@ -15,10 +15,12 @@ rclk clk_source clk 50
 vtest test 0 0
 xphase clk test rst rst_b pre pre_b cmp cmp_b row strobe vdd 0 phase_generator
 
-* every row steps in every compute phase
+* every row steps in the first compute phase, or none with previous_rows = 0
+.param previous_rows = 1
 vbl bl 0 {vdd}
 vblb blb 0 0
 xfixture amp_out amp_out sum out rst rst_b pre pre_b cmp cmp_b row bl blb vdd loop_fixture
++ rows_on={previous_rows}
 
 .include benches/include/recharge_measure.sp
 .end

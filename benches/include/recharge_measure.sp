@@ -15,6 +15,16 @@ if clk_rise gt 0
   meas tran pre_close when v(pre)=$&half rise=1 td=$&clk_rise
 end
 
+* the previous conversion's output, 1 ns before its reset
+if clk_rise gt 1n
+  let previous_time = clk_rise - 1n
+  let previous_out = -1
+  meas tran previous_out find v(out) at=$&previous_time
+  if previous_out gt 0
+    echo "previous_out = $&previous_out"
+  end
+end
+
 * held references
 * Each is the mean over the last 50 ns of the hold, and it is kept only if it differs from
 * the mean 100 ns earlier by less than a tenth of the 0.1 mV band, to avoid judging a tail
