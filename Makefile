@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM := signoff sim signoff/wheelsum.toml
 
 CROSSINGS := slow_cold fast_hot_low_supply slow_cold_fast_passives fast_hot_slow_passives
-CROSSING_BENCHES := zero_ratio loopgain loopgain_reset settling memory switch_ron trim_taps reset_recharge \
+CROSSING_BENCHES := open_loop row_charge zero_ratio loopgain loopgain_reset settling memory switch_ron trim_taps reset_recharge \
 	phase_gen latch latch_window column_slice control_logic
 
 .PHONY: test unit layout rules picture logic signoff column stimulus crossings design-review-runs \

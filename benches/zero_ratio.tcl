@@ -13,7 +13,7 @@ set work $::env(SIGNOFF_DIR)
 # the drawn core splits each device into units, so every unit is found by its nets
 if {[catch {
     set devices [opamp_devices::read_subckt $::env(SIGNOFF_NETLIST) opamp]
-    set pair [opamp_devices::find $devices sg13_lv_pmos inp {n1 tail}]
+    set pair [opamp_devices::find $devices sg13_lv_pmos inp {pn1 tail}]
     set stage [opamp_devices::find $devices sg13_lv_nmos n1 {out vss}]
     set lead [opamp_devices::find $devices sg13_lv_nmos vrc {nc n1}]
 } message]} {

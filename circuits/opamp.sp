@@ -9,13 +9,29 @@ xm5b tail ibias vdd vdd sg13_lv_pmos w=10u l=1u
 
 * input pair
 * moderate inversion for gm near 130 uS, 1 um for a lower threshold and matching
-xm1 d1 inn tail vdd sg13_lv_pmos w=16u l=1u
-xm2 n1 inp tail vdd sg13_lv_pmos w=16u l=1u
+xm1 pd1 inn tail vdd sg13_lv_pmos w=16u l=1u
+xm2 pn1 inp tail vdd sg13_lv_pmos w=16u l=1u
 
-* mirror load
-* long channel for output resistance
-xm3 d1 d1 vss vss sg13_lv_nmos w=2u l=2u
-xm4 n1 d1 vss vss sg13_lv_nmos w=2u l=2u
+* pair cascodes
+* gates on vss hold pd1 and pn1 one source-gate voltage up, between the pair's saturation and the cascode's
+* 4u/0.3u needs the source-gate voltage of a 10u/1u unit and adds little capacitance on pd1 and pn1
+xm1c d1 vss pd1 vdd sg13_lv_pmos w=4u l=0.3u
+xm2c n1 vss pn1 vdd sg13_lv_pmos w=4u l=0.3u
+
+* wide-swing cascode mirror
+* n1 is one m6 gate voltage above vss (0.29 V at fast_hot), so both levels run near weak inversion
+* short bottom devices, since their gates on d1 set the mirror pole
+xm3 x3 d1 vss vss sg13_lv_nmos w=4u l=0.5u
+xm4 x4 d1 vss vss sg13_lv_nmos w=4u l=0.5u
+xm3c d1 vcas x3 vss sg13_lv_nmos w=16u l=0.5u
+xm4c n1 vcas x4 vss sg13_lv_nmos w=16u l=0.5u
+
+* cascode bias
+* one unit into a replica of the cascodes on m14, which sits in triode
+* m14 sets x3 and x4 near 0.15 V, the split of the headroom under n1 that gives fast_hot its highest gain
+xm12 vcas ibias vdd vdd sg13_lv_pmos w=10u l=1u
+xm13 vcas vcas ny vss sg13_lv_nmos w=16u l=0.5u
+xm14 ny vcas vss vss sg13_lv_nmos w=2.2u l=1u
 
 * second stage
 * gm6 near 700 uS at 50 uA keeps p2 well above every crossover

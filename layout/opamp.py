@@ -12,7 +12,10 @@ OUTPUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build",
 # unit devices (finger width and length, um)
 BIAS_W, BIAS_L = 5.0, 1.0
 PAIR_W, PAIR_L = 4.0, 1.0
-MIRROR_W, MIRROR_L = 1.0, 2.0
+MIRROR_W, MIRROR_L = 2.0, 0.5
+CASCODE_W, CASCODE_L = 4.0, 0.5
+FOOT_W, FOOT_L = 2.2, 1.0
+PAIR_CASCODE_W, PAIR_CASCODE_L = 4.0, 0.3
 STAGE_W, STAGE_L = 4.0, 1.0
 RC_W, RC_L = 3.25, 2.0
 CC_SIDE = 12.9
@@ -145,10 +148,11 @@ def ties(kind, x1, x2, y):
 
 
 # floorplan (um)
-LEFT = -2.3
+LEFT = -5.06
 VSS_LOW = 0.0
 STAGE_Y = 1.6
-MIRROR_Y = 4.6
+MIRROR_Y = 1.6
+CASCODE_Y = 6.26
 RC_Y = 7.2
 # the upper rows follow the height of the rc units
 VSS_HIGH = round(RC_Y + RC_W + 0.6, 3)
@@ -159,54 +163,66 @@ BIAS_Y = round(VSS_HIGH + 14.8, 3)
 VDD_HIGH = round(VSS_HIGH + 20.6, 3)
 CC_X, CC_Y = 12.5, round(VSS_HIGH + 0.5, 3)
 
-BIAS_X = 0.0
+BIAS_X = -2.76
 PAIR_X = 2.76
-MIRROR_X = 1.16
+PAIR_CASCODE_X = -4.0
+MIRROR_X = -2.62
+CASCODE_X = -3.9
 STAGE_X = 16.54
 RC_X = 9.84
 
-# vertical Metal3 runs; d1 and n1 sit at the two ends of the pair to keep them apart
-D1_X = PAIR_X + GATE + PAIR_L / 2
+# vertical Metal3 runs; pd1 and pn1 sit at the two ends of the pair to keep them apart
+PD1_X = PAIR_X + GATE + PAIR_L / 2
 TAIL_X = PAIR_X + STRIP + (PAIR_L + SD)
 INP_X = PAIR_X + GATE + (PAIR_L + SD) + PAIR_L / 2
-N1_X = PAIR_X + GATE + 3 * (PAIR_L + SD) + PAIR_L / 2
-VRC_X = BIAS_X + STRIP + 8 * (BIAS_L + SD)
+PN1_X = PAIR_X + GATE + 3 * (PAIR_L + SD) + PAIR_L / 2
+VCAS_X = BIAS_X + STRIP + 2 * (BIAS_L + SD)
+VRC_X = BIAS_X + STRIP + 10 * (BIAS_L + SD)
 OUT_X = CC_X + CC_SIDE + 0.6 + 0.6 + 0.31
+D1_X = PAIR_CASCODE_X + STRIP
+N1_X = PAIR_CASCODE_X + 1.5 + STRIP
+X3_X = -1.3
+X4_X = 1.35
+N1_Y = RC_Y + 0.9
 
 
 def bias_row():
-    """mb, m5a/b, m11 and m7a-e as 10u/1u units of two fingers, a dummy finger at each end"""
-    row = Device("pmos", BIAS_W, BIAS_L, 20, BIAS_X, BIAS_Y)
-    units = ["m5a", "mb", "m5b", "m11", "m7a", "m7b", "m7c", "m7d", "m7e"]
+    """m12, mb, m5a/b, m11 and m7a-e as 10u/1u units of two fingers, a dummy finger at each end"""
+    units = ["m12", "m5a", "mb", "m5b", "m11", "m7a", "m7b", "m7c", "m7d", "m7e"]
+    fingers = 2 * len(units) + 2
+    row = Device("pmos", BIAS_W, BIAS_L, fingers, BIAS_X, BIAS_Y)
     drain = {name: 2 * (k + 1) for k, name in enumerate(units)}
 
     # ibias gates and the diode
-    bar = row.gates(range(1, 19), -1)
+    bar = row.gates(range(1, fingers - 1), -1)
     row.extend(drain["mb"], bar)
     label("ibias", row.strip(drain["mb"]), bar)
 
     # sources and end dummies to vdd
-    for i in range(1, 20, 2):
+    for i in range(1, fingers, 2):
         row.extend(i, VDD_HIGH)
-    for finger in (0, 19):
+    for finger in (0, fingers - 1):
         row.contact(finger, 1)
         box("Metal1", row.strip(finger) - 0.08, row.top, row.strip(finger + 1) + 0.08, VDD_HIGH)
 
     # drains
     out_y, tail_y = row.y + 1.0, row.y + 1.6
-    row.bus([drain[name] for name in units[4:]], out_y, [OUT_X])
+    row.bus([drain[name] for name in units[5:]], out_y, [OUT_X])
     row.bus([drain["m5a"], drain["m5b"]], tail_y)
     via(2, 3, TAIL_X, tail_y)
     vwire("Metal3", TAIL_X, tail_y, PAIR_LOW_Y + 3.2)
     row.tap(drain["m11"], out_y)
     via(2, 3, VRC_X, out_y)
     vwire("Metal3", VRC_X, out_y, RC_Y - 0.33)
+    row.tap(drain["m12"], out_y)
+    via(2, 3, VCAS_X, out_y)
+    vwire("Metal3", VCAS_X, out_y, CASCODE_Y - 0.33)
     via(2, 3, OUT_X, out_y)
     return row
 
 
 def input_pair():
-    """m1 (a: gate inn, drain d1) and m2 (b: gate inp, drain n1) as abba over baab"""
+    """m1 (a: gate inn, drain pd1) and m2 (b: gate inp, drain pn1) as abba over baab, m1c and m2c beside"""
     upper = Device("pmos", PAIR_W, PAIR_L, 4, PAIR_X, PAIR_HIGH_Y)
     lower = Device("pmos", PAIR_W, PAIR_L, 4, PAIR_X, PAIR_LOW_Y)
 
@@ -226,14 +242,40 @@ def input_pair():
     vwire("Metal3", INP_X, lower_inp, upper_inp)
     label("inp", sum(upper.gate(1)) / 2, upper_inp)
 
-    # drain strips: a units on d1, b units on n1
-    for row, d1, n1 in ((upper, [0, 4], [2]), (lower, [2], [0, 4])):
-        row.bus(n1, row.y + 0.8, [N1_X])
-        row.bus(d1, row.y + 2.0, [D1_X])
+    # drain strips: a units on pd1, b units on pn1
+    for row, pd1, pn1 in ((upper, [0, 4], [2]), (lower, [2], [0, 4])):
+        row.bus(pn1, row.y + 0.8, [PN1_X])
+        row.bus(pd1, row.y + 2.0, [PD1_X])
         row.bus([1, 3], row.y + 3.2)
-        via(2, 3, N1_X, row.y + 0.8)
-        via(2, 3, D1_X, row.y + 2.0)
+        via(2, 3, PN1_X, row.y + 0.8)
+        via(2, 3, PD1_X, row.y + 2.0)
         via(2, 3, TAIL_X, row.y + 3.2)
+    vwire("Metal3", PN1_X, lower.y + 0.8, upper.y + 0.8)
+    vwire("Metal3", PD1_X, lower.y + 2.0, upper.y + 2.0)
+
+    # cascodes left of the lower row, on its pd1 and pn1 lines
+    cascode_d1 = Device("pmos", PAIR_CASCODE_W, PAIR_CASCODE_L, 1, PAIR_CASCODE_X, PAIR_LOW_Y)
+    cascode_n1 = Device("pmos", PAIR_CASCODE_W, PAIR_CASCODE_L, 1, PAIR_CASCODE_X + 1.5, PAIR_LOW_Y)
+    cascode_d1.tap(1, lower.y + 2.0)
+    cascode_n1.tap(1, lower.y + 0.8)
+    hwire("Metal2", cascode_d1.strip(1), lower.strip(2), lower.y + 2.0)
+    hwire("Metal2", cascode_n1.strip(1), lower.strip(0), lower.y + 0.8)
+
+    # cascode gates down to the upper vss rail
+    for device in (cascode_d1, cascode_n1):
+        device.contact(0, -1)
+    gate_y = lower.y - 0.33
+    box("Metal1", cascode_d1.gate(0)[0], gate_y - 0.13, cascode_n1.gate(0)[1], gate_y + 0.13)
+    gate_x = (cascode_d1.right + cascode_n1.x) / 2
+    via(1, 2, gate_x, gate_y)
+    vwire("Metal2", gate_x, VSS_HIGH + 0.5, gate_y)
+    via(1, 2, gate_x, VSS_HIGH + 0.5)
+
+    # d1 and n1 down to the mirror
+    for x in (D1_X, N1_X):
+        via(1, 3, x, lower.y + 3.2)
+    vwire("Metal3", D1_X, MIRROR_Y + MIRROR_W + 0.33, lower.y + 3.2)
+    vwire("Metal3", N1_X, N1_Y, lower.y + 3.2)
 
     # dummies at the row ends share one plate down to the vdd rail
     left, right = PAIR_X - GAP - span(PAIR_L), upper.right + GAP
@@ -242,43 +284,78 @@ def input_pair():
         dummy("pmos", PAIR_W, PAIR_L, x, PAIR_LOW_Y, -1, VDD_LOW + 1.0)
 
     # one implant across each row, since the gaps to the dummies are narrower than pSD.b
-    for row in (upper, lower):
-        box("pSD", left - 0.18, row.y - 0.3, right + span(PAIR_L) + 0.18, row.top + 0.3)
+    for row, start in ((upper, left), (lower, PAIR_CASCODE_X)):
+        box("pSD", start - 0.18, row.y - 0.3, right + span(PAIR_L) + 0.18, row.top + 0.3)
     return right + span(PAIR_L)
 
 
 def mirror():
-    """m3 (a: diode on d1) and m4 (b: drain n1) as abba with 1u/2u units"""
+    """m3 (a: drain x3) and m4 (b: drain x4) as abba with 2u/0.5u units, gates on d1"""
     row = Device("nmos", MIRROR_W, MIRROR_L, 4, MIRROR_X, MIRROR_Y)
     bar = row.gates(range(4), 1)
-    for i in (0, 4):
-        row.extend(i, bar)
-    box("Metal1", row.strip(0) - 0.08, bar - 0.13, row.strip(4) + 0.08, bar + 0.13)
+    box("Metal1", D1_X - 0.15, bar - 0.13, row.gate(3)[1], bar + 0.13)
+    via(1, 3, D1_X, bar)
     for i in (1, 3):
         row.extend(i, VSS_LOW + 1.0)
-    via(1, 3, D1_X, bar)
-    vwire("Metal3", D1_X, bar, PAIR_HIGH_Y + 2.0)
 
-    # n1 over the row to the second stage
-    n1_y = row.y + 0.5
-    row.bus([2], n1_y, [N1_X, STAGE_X + GATE + STAGE_L / 2])
-    via(2, 3, N1_X, n1_y)
-    vwire("Metal3", N1_X, n1_y, PAIR_HIGH_Y + 0.8)
+    # x3 and x4 up to the cascodes
+    row.bus([0, 4], row.y + 0.5, [X3_X])
+    row.bus([2], row.y + 1.3, [X4_X])
+    via(2, 3, X3_X, row.y + 0.5)
+    via(2, 3, X4_X, row.y + 1.3)
+    vwire("Metal3", X3_X, row.y + 0.5, CASCODE_Y + 0.5)
+    vwire("Metal3", X4_X, row.y + 1.3, CASCODE_Y + 0.5)
 
-    # the left dummy also joins the two vss rails
-    left = dummy("nmos", MIRROR_W, MIRROR_L, row.x - GAP - span(MIRROR_L), row.y, -1, VSS_LOW + 1.0)
-    box("Metal1", left.x + 0.07, left.top - 0.05, left.right - 0.07, VSS_HIGH)
-    dummy("nmos", MIRROR_W, MIRROR_L, row.right + GAP, row.y, -1, VSS_LOW + 1.0)
-    return n1_y
+    dummy("nmos", MIRROR_W, MIRROR_L, row.x - GAP - span(MIRROR_L), row.y, -1, VSS_LOW + 1.0)
+    right = dummy("nmos", MIRROR_W, MIRROR_L, row.right + GAP, row.y, -1, VSS_LOW + 1.0)
+    return right.right
 
 
-def second_stage(n1_y):
+def cascodes(mirror_right):
+    """m3c (d1 over x3) and m4c (n1 over x4) as 4u/0.5u units, m13 over m14 beside the mirror, gates on vcas"""
+    cascode_d1 = Device("nmos", CASCODE_W, CASCODE_L, 4, CASCODE_X, CASCODE_Y)
+    cascode_n1 = Device("nmos", CASCODE_W, CASCODE_L, 4, cascode_d1.right + GAP, CASCODE_Y)
+    foot = Device("nmos", FOOT_W, FOOT_L, 1, mirror_right + GAP, MIRROR_Y)
+    replica = Device("nmos", CASCODE_W, CASCODE_L, 4, foot.right + GAP, MIRROR_Y)
+
+    # one vcas bar under the cascodes and over the replica, m13 diode-connected
+    bar = cascode_d1.gates(range(4), -1)
+    cascode_n1.gates(range(4), -1)
+    replica.gates(range(4), 1)
+    box("Metal1", cascode_d1.gate(0)[0], bar - 0.13, replica.gate(3)[1], bar + 0.13)
+    for i in (1, 3):
+        replica.extend(i, bar)
+    via(1, 3, VCAS_X, bar)
+
+    # m14 gate up to the bar, its source to vss
+    foot_bar = foot.gates([0], 1)
+    centre = sum(foot.gate(0)) / 2
+    box("Metal1", centre - 0.13, foot_bar, centre + 0.13, bar + 0.13)
+    foot.extend(0, VSS_LOW + 1.0)
+
+    # ny, m13 sources to the m14 drain
+    replica.bus([0, 2, 4], MIRROR_Y + 0.4, [foot.strip(1)])
+    foot.tap(1, MIRROR_Y + 0.4)
+
+    # x3, x4 and d1 over the cascodes; n1 runs on to the lead resistor
+    cascode_d1.bus([0, 2, 4], CASCODE_Y + 0.5, [X3_X])
+    cascode_n1.bus([0, 2, 4], CASCODE_Y + 0.5, [X4_X])
+    via(2, 3, X3_X, CASCODE_Y + 0.5)
+    via(2, 3, X4_X, CASCODE_Y + 0.5)
+    cascode_d1.bus([1, 3], CASCODE_Y + 3.0, [D1_X])
+    via(2, 3, D1_X, CASCODE_Y + 3.0)
+    for i in (1, 3):
+        cascode_n1.tap(i, N1_Y)
+    via(2, 3, N1_X, N1_Y)
+
+
+def second_stage():
     """m6 as five 4u/1u fingers, m10 as a sixth finger on the last vss strip"""
     row = Device("nmos", STAGE_W, STAGE_L, 6, STAGE_X, STAGE_Y)
     bar = row.gates(range(5), 1)
     n1_x = sum(row.gate(0)) / 2
     via(1, 2, n1_x, bar)
-    vwire("Metal2", n1_x, n1_y, RC_Y + 0.9)
+    vwire("Metal2", n1_x, bar, N1_Y)
 
     # m10 diode on nr
     row.gates([5], 1)
@@ -316,12 +393,12 @@ def lead_resistor(nr_x, stage_bar, stage_dummy):
     via(1, 3, VRC_X, bar)
 
     # nr, n1 and nc lines
-    nr_y, n1_y, nc_y = RC_Y + 0.3, RC_Y + 0.9, RC_Y + 1.5
+    nr_y, n1_y, nc_y = RC_Y + 0.3, N1_Y, RC_Y + 1.5
     replica.bus([1], nr_y, [nr_x])
     vwire("Metal2", nr_x, nr_y, stage_bar)
     rc_left.tap(1, n1_y)
     rc_right.tap(0, n1_y)
-    hwire("Metal2", rc_left.strip(1), rc_right.strip(0), n1_y)
+    hwire("Metal2", N1_X, rc_right.strip(0), n1_y)
     rc_left.tap(0, nc_y)
     rc_right.tap(1, nc_y)
     hwire("Metal2", rc_left.strip(0), rc_right.strip(1), nc_y)
@@ -354,6 +431,7 @@ def rails(right, pair_right, vss_high_right):
     ties("ptap1", LEFT, vss_high_right, VSS_HIGH)
     ties("ptap1", LEFT, right, VSS_LOW)
     box("Metal1", LEFT, VDD_LOW, LEFT + 0.6, VDD_HIGH + 1.0)
+    box("Metal1", LEFT, VSS_LOW, LEFT + 0.6, VSS_HIGH + 1.0)
     label("vdd", LEFT + 0.5, VDD_HIGH + 0.5)
     label("vss", LEFT + 0.5, VSS_LOW + 0.5)
 
@@ -364,8 +442,8 @@ def rails(right, pair_right, vss_high_right):
 
 bias = bias_row()
 pair_right = input_pair()
-n1_y = mirror()
-nr_x, stage_bar, stage_dummy = second_stage(n1_y)
+cascodes(mirror())
+nr_x, stage_bar, stage_dummy = second_stage()
 nc_x, nc_y, vss_high_right = lead_resistor(nr_x, stage_bar, stage_dummy)
 compensation_cap(nc_x, nc_y)
 rails(bias.right, pair_right, vss_high_right)
