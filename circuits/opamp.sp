@@ -28,10 +28,11 @@ xm4c n1 vcas x4 vss sg13_lv_nmos w=16u l=0.5u
 
 * cascode bias
 * one unit into a replica of the cascodes on m14, which sits in triode
-* m14 sets x3 and x4 near 0.15 V, the split of the headroom under n1 that gives fast_hot its highest gain
+* m14 sets x3 and x4 near 0.15 V, the split of the headroom under n1 that keeps every hot corner above 66 dB,
+* ff at 1.08 V and out = 0.8 V included
 xm12 vcas ibias vdd vdd sg13_lv_pmos w=10u l=1u
 xm13 vcas vcas ny vss sg13_lv_nmos w=16u l=0.5u
-xm14 ny vcas vss vss sg13_lv_nmos w=2.2u l=1u
+xm14 ny vcas vss vss sg13_lv_nmos w=2.4u l=1u
 
 * second stage
 * gm6 near 700 uS at 50 uA keeps p2 well above every crossover
