@@ -107,15 +107,15 @@ A conversion takes one period of clk. The phase generator derives the switch pha
    * - next clk rise
      - the output has settled and is sampled by the load (the benches read it at 98 ns of the period).
 
-clk must be high for at least 45 ns, the high time of every sign-off bench. A shorter reset leaves the summing node short of its final level when S_rst opens, and the next output then depends on the previous count. With 2 pF on the ibias pin the memory bench gives 0.29 mV at 45 ns (fast_hot), 0.25 mV at 42.5 ns (slow_cold) and 0.57 mV at 40 ns (fs_hot), against 0.5 mV (memory bench at the five corners, runs of 2026-12-26, extracted core). Only the memory row was run at 42.5 ns, so the datasheet's figures hold for 45 ns.
+clk must be high for at least 45 ns, the high time of every sign-off bench. A shorter reset leaves the summing node short of its final level when S_rst opens, and the next output then depends on the previous count. With 2 pF on the ibias pin the memory bench gives 0.22 mV at 45 ns (fast_hot), 0.28 mV at 42.5 ns (fast_hot) and 0.31 mV at 40 ns (fs_hot), against 0.5 mV (memory bench at the five corners, the sign-off run of commit bbcf315 for 45 ns and runs of 2026-12-26 for the others, extracted core). Only the memory row was run below 45 ns, so the datasheet's figures hold for 45 ns.
 
-The capacitance on the ibias pin sets how fast the op-amp's bias line recovers from the kick of each reset. Over 0.5 to 10 pF the memory of the previous conversion peaks at 2 pF at four of the five corners (0.29 mV at fast_hot), and at fs_hot it is largest at 10 pF with 0.14 mV (memory bench at 0.5, 1, 2, 3, 5 and 10 pF and the five corners, runs of 2026-12-26, extracted core). The memory bench runs at 2 pF and every other bench at 1 pF.
+The capacitance on the ibias pin sets how fast the op-amp's bias line recovers from the kick of each reset. Over 0.5 to 10 pF the memory of the previous conversion peaks at 1 or 2 pF and falls to 0.025 to 0.054 mV at 10 pF. Its largest value is 0.23 mV, at 1 pF and fast_hot, against 0.22 mV at 2 pF there (memory bench at 0.5, 1, 3, 5 and 10 pF and the five corners, runs of 2026-12-26 on commit bbcf315, and the sign-off run for 2 pF, extracted core). The memory bench runs at 2 pF, the worst point with the first-cut op-amp, and every other bench at 1 pF.
 
 Row inputs and weights must change only while clk is high, when the row lines are low. The output is
 
     out = 0.8 V + offset + (trim - 16) x 0.5 mV - 30 mV x count x (1 + gain error)
 
-where count is the number of rows whose weight and input are both one. A conversion carries at most 0.29 mV of the one before it. With 2 pF on the ibias pin, a zero, half or full-scale output after a full-scale conversion and the same output after a zero one differ by 0.19, 0.20, 0.29, 0.23 and 0.09 mV at most at typical, slow_cold, fast_hot, sf_cold and fs_hot, and the first conversion after power-up lies as close to a later one (memory bench, sign-off run of the clean-clone CI run of 2026-12-26 on commit 7cc393e, extracted core). The 45 ns reset is what lets the summing node settle before S_rst opens. With a 30 ns reset the same difference was 1.1 mV at typical and 3.2 mV at fs_hot.
+where count is the number of rows whose weight and input are both one. A conversion carries at most 0.22 mV of the one before it. With 2 pF on the ibias pin, a zero, half or full-scale output after a full-scale conversion and the same output after a zero one differ by 0.20, 0.21, 0.22, 0.20 and 0.17 mV at most at typical, slow_cold, fast_hot, sf_cold and fs_hot, and the first conversion after power-up lies as close to a later one (memory bench, sign-off run of the clean-clone CI run of 2026-12-26 on commit bbcf315, extracted core). The 45 ns reset is what lets the summing node settle before S_rst opens. With a 30 ns reset the same difference was 1.1 mV at typical and 3.2 mV at fs_hot.
 
 .. image:: output_vs_count.png
    :alt: output against row count at the five corners
@@ -155,7 +155,7 @@ The tester sets vth_lo and vth_hi 15 mV either side of the pattern's ideal outpu
 Self-test sequencer
 -------------------
 
-rtl/sequencer.sv runs the self-test between the tester and the column. Every flop is clocked on the falling edge of clk, so its column outputs move only while clk is low, and the stock flow pads test, pattern and thr_sel to move at least 1 ns after the fall. start and thr_ready are synchronised by two flops. rst_n is asserted at once and released on a clk fall through two flops.
+rtl/sequencer.sv runs the self-test between the tester and the column. Every flop is clocked on the falling edge of clk, so its column outputs move only while clk is low, and the stock flow pads test, pattern and thr_sel to move at least 1 ns after the fall. start and thr_ready are synchronised by two flops. rst_n clears thr_req, thr_pattern, done and pass at once. test, pattern, thr_sel and wl_all come from flops with no asynchronous reset, which the reset clears at the first clk fall with rst_n low, so a reset asserted while clk is high leaves them unchanged until that fall, and clk must run during reset. After power-up the tester's outputs are known once rst_n is asserted and the column controls from the first clk fall after it. A reset asserted just before a fall may reach the column controls one period later. The reset is released on a clk fall through two flops.
 
 .. list-table::
    :header-rows: 1
@@ -203,7 +203,7 @@ Once thr_ready is seen, a pattern takes four clk periods, and the synchronisers 
 Results
 -------
 
-The figures below come from the sign-off run of the clean-clone CI run of 2026-12-26 on commit 7cc393e (`signoff run signoff/wheelsum.toml`). The settling bench holds clk low after its reset and judges the full-scale step against the output settled over 180 to 200 ns, and its sample error is the output at 98 ns of the period against that settled value. In the rows marked extracted core, the op-amp is its extracted layout with wiring capacitance and every other block is its schematic with estimated wire loads. Rows marked model come from the real-number model in Verilator, and rows marked logic from the sequencer's own benches and its stock flow.
+The figures below come from the sign-off run of the clean-clone CI run of 2026-12-26 on commit bbcf315 (`signoff run signoff/wheelsum.toml`). The settling bench holds clk low after its reset and judges the full-scale step against the output settled over 180 to 200 ns, and its sample error is the output at 98 ns of the period against that settled value. In the rows marked extracted core, the op-amp is its extracted layout with wiring capacitance and every other block is its schematic with estimated wire loads. Rows marked model come from the real-number model in Verilator, and rows marked logic from the sequencer's own benches and its stock flow.
 
 .. list-table::
    :header-rows: 1
@@ -216,23 +216,23 @@ The figures below come from the sign-off run of the clean-clone CI run of 2026-1
      - Source
    * - Phase margin, compute phase
      - at least 55 deg
-     - 59.5 deg
+     - 59.8 deg
      - fast_hot
      - extracted core
    * - Phase-margin spread over the five corners
      - at most 12 deg
-     - 2.6 deg
+     - 3.1 deg
      - five corners
      - extracted core
    * - Phase margin in reset
      - at least 45 deg
-     - 47.2 deg
+     - 47.3 deg
      - fast_hot
      - extracted core
    * - Settling to 3 mV of a 480 mV step
      - at most 60 ns
-     - 24.7 ns
-     - fast_hot
+     - 26.6 ns
+     - fs_hot
      - extracted core
    * - INL, counts 0 to 16
      - at most 7.5 mV
@@ -241,27 +241,27 @@ The figures below come from the sign-off run of the clean-clone CI run of 2026-1
      - extracted core
    * - Offset after trim, 0 to 85 C, 16 seeds
      - at most 2 mV
-     - 0.59 mV
-     - typical, seed 6, 85 C
+     - 0.43 mV
+     - typical, seed 9, 85 C
      - extracted core
    * - Offset before trim, 27 C, 16 seeds
      - reported
-     - -1.12 to -0.94 mV
+     - -0.28 to +0.03 mV
      - typical
      - extracted core
    * - Compute-mode power
      - at most 0.35 mW
-     - 0.130 mW
+     - 0.143 mW
      - typical
      - extracted core
    * - Output error, random weights and inputs
      - at most 15 mV
-     - 0.94 mV
+     - 0.31 mV
      - typical
      - extracted core
    * - Output error, written weights and directed counts
      - at most 15 mV
-     - 2.48 mV
+     - 1.11 mV
      - fast_hot
      - extracted core
    * - Wrong self-test decisions
@@ -269,25 +269,30 @@ The figures below come from the sign-off run of the clean-clone CI run of 2026-1
      - 0
      - every corner
      - extracted core
-   * - Model against transistors, counts 0 to 16
+   * - Model against a scrambled transistor record of counts 0 to 16
      - at most 5 mV
-     - 0.26 mV
-     - fast_hot
+     - 0.35 mV
+     - fs_hot
      - model and extracted core
    * - Memory of the previous conversion, 2 pF on ibias
      - at most 0.5 mV (own row)
-     - 0.29 mV
+     - 0.22 mV
      - fast_hot
      - extracted core
    * - Output at the sampling instant against its settled value
      - at most 3 mV (own row)
-     - 0.034 mV
+     - 0.032 mV
      - fast_hot
      - extracted core
    * - Offset after trim, after either previous count
      - at most 1 mV (own row)
-     - 0.59 mV
-     - typical, seed 6, 85 C
+     - 0.43 mV
+     - typical, seed 9, 85 C
+     - extracted core
+   * - Op-amp open-loop gain at out = 0.32 V and 0.8 V
+     - at least 66 dB (own rows)
+     - 67.06 and 67.67 dB
+     - fast_hot and fs_hot
      - extracted core
    * - Failed checks of the sequencer bench
      - 0
@@ -299,6 +304,11 @@ The figures below come from the sign-off run of the clean-clone CI run of 2026-1
      - 0
      - one run
      - logic, Icarus
+   * - Sequencer outputs off their expected values under reset
+     - 0 (own row)
+     - 0
+     - one run
+     - logic, Icarus
    * - Routing and antenna violations of the sequencer
      - 0
      - 0
@@ -306,16 +316,16 @@ The figures below come from the sign-off run of the clean-clone CI run of 2026-1
      - logic, stock flow
    * - Sequencer setup slack, 5 % derate
      - at least 0
-     - 24.495 ns
+     - 24.452 ns
      - slow
      - logic, stock flow
    * - Sequencer hold slack, 5 % derate
      - at least 0
-     - 0.117 ns
+     - 0.119 ns
      - fast
      - logic, stock flow
 
-Every accuracy figure includes the first conversion after power-up. The offset is judged at zero rows after a zero and after a full-scale conversion at 0, 27 and 85 C, and the worse counts. At 27 C the trimmed figure is computed, not simulated: it is the untrimmed output moved by the chosen code times the ladder step that the same run measures on vtrim. At 0 and 85 C the column runs at the chosen code. A run of the column at the chosen code and 27 C on seeds 1 to 3 at typical agreed with the computed figure within 4.4 uV after either history (run of 2026-12-26, extracted core). The trim leaves at most 0.14 mV at 27 C after a zero conversion; the output after a full-scale conversion sits about 0.15 mV lower, and from 27 to 85 C the offset falls by about 0.3 mV, the drift of the finite-gain error, since the op-amp's open-loop gain is below the plan's 66 dB (design notes, 'Offset drift to 85 C'). The INL takes the counts in the fixed shuffle 9, 4, 10, 16, 8, 3, 12, 1, 15, 0, 5, 13, 6, 11, 2, 14, 7, in which each follows one at least five counts away and the previous count does not follow the count along a line, so the end-point line cannot take the memory of the previous conversion for gain.
+Every accuracy figure includes the first conversion after power-up. The offset is judged at zero rows after a zero and after a full-scale conversion at 0, 27 and 85 C, and the worse counts. At 27 C the trimmed figure is computed, not simulated: it is the untrimmed output moved by the chosen code times the ladder step that the same run measures on vtrim. At 0 and 85 C the column runs at the chosen code. A run of the column at the chosen code and 27 C on seeds 1 to 3 at typical agreed with the computed figure within 4.4 uV after either history (run of 2026-12-26, extracted core). Before trim the 16 seeds lie within 0.28 mV of zero, so thirteen keep code 16 and three take code 17, and the trim leaves at most 0.24 mV at 27 C after a zero conversion. The output after a full-scale conversion sits 0.15 to 0.19 mV lower, the memory of the previous conversion, and from 27 to 85 C the offset moves by -0.06 to +0.04 mV, since the op-amp's gain of at least 67 dB leaves the finite-gain shift small (design notes, 'Offset drift to 85 C'). The INL takes the counts in the fixed shuffle 9, 4, 10, 16, 8, 3, 12, 1, 15, 0, 5, 13, 6, 11, 2, 14, 7, in which each follows one at least five counts away and the previous count does not follow the count along a line, so the end-point line cannot take the memory of the previous conversion for gain.
 
 .. image:: loop_gain.png
    :alt: loop gain in the compute phase at fast_hot
@@ -323,65 +333,133 @@ Every accuracy figure includes the first conversion after power-up. The offset i
 .. image:: settling.png
    :alt: settling of the full-scale step at fast_hot
 
-The plots are drawn by doc/plots.tcl (``make plots``, run of 2026-12-26 on the benches of commit 7cc393e) from fresh inl, loopgain and settling runs with the extracted core. The output against row count is shown at the five corners with each corner's deviation from its end-point line. Each count there follows another in the INL's shuffle, so the deviation carries the memory of the previous conversion: count 5, which follows a zero conversion, lies highest. The loop gain is the compute phase at fast_hot, the corner of the least margin, at out = 0.56 V for all weights one and all weights zero. The settling plot is the full-scale step at fast_hot.
+The plots are drawn by doc/plots.tcl (``make plots``, run of 2026-12-26 on commit bbcf315) from fresh inl, loopgain and settling runs with the extracted core. The output against row count is shown at the five corners with each corner's deviation from its end-point line. Each count there follows another in the INL's shuffle, so the deviation carries the memory of the previous conversion: count 5, which follows a zero conversion, lies highest. The loop gain is the compute phase at fast_hot, the corner of the least margin, at out = 0.56 V for all weights one and all weights zero. The settling plot is the full-scale step at fast_hot.
 
 Model
 -----
 
-model/column_model.sv is a real-number model of the column with its pins (out, vth_lo and vth_hi as real levels). Its output follows the equation above with a first-order approach to the compute target and to the reset level, and it keeps the column's weight write, its wl_all write and the test-mode toggle. It builds in Verilator. The model bench (benches/model.tcl) simulates at each corner a five-conversion column run, from which it takes the offset, the first row's step, the gain error and the settling time constant, and the ladder alone at codes 16 and 0, from which it takes the trim step. The model then runs the row-count sweep 0 to 16 with those parameters, and a transistor run of the same sweep gives the worst difference.
+model/column_model.sv is a real-number model of the column with its pins (out, vth_lo and vth_hi as real levels). It builds in Verilator and keeps the column's weight write, its wl_all write and the test-mode toggle. In the compute phase its output approaches
 
-The model's parameters at each corner, from the parameter runs of the same sign-off run, and its worst difference from the transistor sweep:
+    target = start - (row step x count + zero-row step x zero count) x (1 + gain error)
+
+with a single time constant tau, where count is the number of rows whose weight and input are both one and zero count the number whose input is one and weight zero. In reset the output returns to
+
+    reset level = 0.8 V + offset + (trim - 16) x trim step
+
+with the recharge time constant, and the next conversion starts from the reset level plus memory x (previous output - reset level).
+
+Every parameter comes from a block bench at the corner of the run, in the model bench (benches/model.tcl):
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 22 30 48
+
+   * - Parameter
+     - Block bench
+     - Equation
+   * - row step
+     - row_charge, feedback_cap
+     - Q1/Cf, with Q1 the charge that one row delivers into a summing node held at vcm after a write of one (the row driver, the weight cell and the unit with its plate wiring), and Cf the twenty units from an AC run
+   * - zero-row step
+     - row_charge, feedback_cap
+     - Q0/Cf, the charge of a row whose weight is zero, through its floating plate
+   * - gain error
+     - open_loop, switch_charge
+     - -1/(1 + A beta), with 1/A the mean of the inverse open-loop gains at out = 0.32 V and 0.8 V, and 1/beta = (Cf + Cs + Cp)/Cf from the summing node's charge balance
+   * - offset
+     - switch_charge
+     - out at zero rows and code 16 at the sampling instant, less 0.8 V, after a zero conversion: the charge that the reset's switches leave and the finite gain's shift
+   * - tau
+     - integrator_step
+     - the full-scale step's settling time to 3 mV over ln(step/3 mV)
+   * - recharge time constant
+     - reset_recharge
+     - the time from S_pre closing to out within 0.1 mV over ln(480 mV/0.1 mV)
+   * - memory
+     - reset_recharge after a full-scale and after a zero conversion
+     - -(residue after full scale - residue after zero) x (1/beta) over the difference of the two previous outputs, with the residue the summing node's distance from its held level when S_rst opens
+   * - trim step
+     - the ladder alone
+     - the tap's move from code 16 to code 0 over 16
+
+The model is judged on a whole-column transistor record that feeds no parameter: every count from 0 to 16 once, in the order 6, 13, 2, 16, 8, 0, 11, 4, 15, 1, 9, 14, 3, 10, 5, 12, 7, first conversion included, each count after one at least five counts away. The model runs the same record, and the worst difference at the sampling instant is the model agreement.
+
+The parameters at each corner and the worst difference from the transistor record, from the model bench of the sign-off run of the clean-clone CI run of 2026-12-26 on commit bbcf315 (block benches with the extracted core where they hold the op-amp, and schematic otherwise):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 9 9 9 9 7 7 9 9 9 13
 
    * - Corner
      - Offset (mV)
      - Row step (mV)
+     - Zero-row step (mV)
      - Gain error (%)
-     - Time constant (ns)
+     - beta
+     - tau (ns)
+     - Recharge tau (ns)
+     - Memory (ppm)
      - Trim step (mV)
      - Worst difference (mV)
    * - typical
-     - -1.22
-     - 29.772
-     - +0.57
-     - 4.88
+     - -0.17
+     - 30.006
+     - +0.017
+     - -0.056
+     - 0.485
+     - 4.97
+     - 2.55
+     - 198
      - 0.4924
-     - 0.17 (count 1)
+     - 0.21 (count 6, first)
    * - slow_cold
-     - -1.01
-     - 29.771
-     - +0.58
-     - 4.84
+     - +0.03
+     - 29.997
+     - -0.003
+     - -0.052
+     - 0.490
+     - 5.04
+     - 2.83
+     - 252
      - 0.4927
-     - 0.17 (count 1)
+     - 0.32 (count 6, first)
    * - fast_hot
-     - -2.24
-     - 29.626
-     - +0.89
-     - 4.90
+     - -0.43
+     - 30.003
+     - +0.038
+     - -0.085
+     - 0.478
+     - 4.98
+     - 2.80
+     - 240
      - 0.4927
-     - 0.26 (count 1)
+     - 0.26 (count 6, first)
    * - sf_cold
-     - -1.12
-     - 29.750
-     - +0.63
-     - 4.91
+     - -0.06
+     - 29.993
+     - +0.003
+     - -0.056
+     - 0.484
+     - 4.94
+     - 2.70
+     - 201
      - 0.4917
-     - 0.19 (count 1)
+     - 0.30 (count 6, first)
    * - fs_hot
-     - -1.67
-     - 29.853
-     - +0.20
-     - 1.96
+     - -0.13
+     - 29.997
+     - +0.010
+     - -0.085
+     - 0.484
+     - 5.19
+     - 3.18
+     - 247
      - 0.4937
-     - 0.06 (count 3)
+     - 0.35 (count 16)
 
-The offset here is the untrimmed output at code 16 of the nominal devices. The time constant is a single-pole equivalent that reaches 1 % of a 450 mV step when the transistors last do, so at fs_hot, where the step slews and then settles quickly, it is shorter than at the other corners. The difference left, at most 0.26 mV, is the column's own curvature and the small step of the first conversion (see the deviation panel of the plot of output against row count). With one row's input wired to its neighbour's pin in a copy of the column netlist, the difference rises to 29.8 mV at typical, which the sign-off's planted fault shows. That the parameters come from a whole-column run and not from block runs is an open finding of the design review.
+The offset is the untrimmed output at code 16 of the nominal devices. The gain error is the finite gain's alone, -0.05 to -0.09 %, since the row step already carries the ratio of the row unit to Cf. The memory is the share of the previous output's distance from the reset level that the next conversion keeps, 198 ppm at typical or 0.10 mV after a full-scale conversion, which the reset's residue on the summing node gives. The memory bench finds about twice that in the whole column, because the op-amp's bias line still recovers in the next compute phase, which no reset bench sees (design notes, 'Memory share from the reset residue'). The worst difference, 0.21 to 0.35 mV, lies at the first conversion at four corners: after the operating point the column behaves as after a full-scale conversion, and the model starts as after a zero one. With one row's input wired to its neighbour's pin in a copy of the column netlist, the difference rises to 30.06 mV at typical, while every block parameter stays as it was, which the sign-off's planted fault shows.
 
-Records too long for the sign-off run on the model at the typical corner's parameters (``make model-records``).
+Records too long for the sign-off run on the model at the typical corner's parameters (``make model-records``, run of 2026-12-26 on commit bbcf315, with the parameters of a model bench run at typical that equal those of the sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -390,16 +468,15 @@ Records too long for the sign-off run on the model at the typical corner's param
    * - Record
      - Result
    * - 100000 conversions of random weights (rewritten row by row every 16 conversions) and random inputs, seed 1, against 0.8 V less 30 mV a counted row
-     - worst error 1.22 mV (count 0), rms error 0.98 mV
+     - worst error 0.38 mV (count 1), rms error 0.22 mV
    * - zero-row output at every trim code, against 0.8 V
-     - -9.09 mV at code 0, -1.22 mV at code 16, +6.17 mV at code 31, every step within 0.008 mV of 0.5 mV and rising
+     - -8.05 mV at code 0, -0.17 mV at code 16, +7.21 mV at code 31, every step within 0.008 mV of 0.5 mV and rising
 
-These are figures of the model alone, run of 2026-12-26 with the parameters of the model bench at typical. The random record holds the model's linear equation to the ideal count, so its error is the offset and gain error of the parameters, and it shows that the weight writes and the settling carry nothing from one conversion into the next. The trim sweep gives the trim range as built with the ladder step of the transistors, -7.88 to +7.39 mV about code 16.
-
+These are figures of the model alone. The random record holds the model's equation, its memory term included, against the ideal count, so its error is the offset, the gain error and the memory of the parameters. The trim sweep gives the trim range as built with the ladder step of the transistors, -7.88 to +7.39 mV about code 16.
 Noise
 -----
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the output noise is an estimate from a .noise analysis of the compute phase (benches/noise.sp, ``make noise``, runs of 2026-12-25 and 2026-12-26 with the extracted core, which gave the same figures before and after the row-driver and trim-tree changes). The loop is closed at all weights one, the lowest feedback factor, with out held at 0.56 V by a DC-only path and the 200 fF load in place. The kT/C terms are computed, not simulated.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the output noise is an estimate from a .noise analysis of the compute phase (benches/noise.sp, ``make noise``, runs of 2026-12-26 on commit bbcf315 with the extracted core of the cascoded op-amp). The loop is closed at all weights one, the lowest feedback factor, with out held at 0.56 V by a DC-only path and the 200 fF load in place. The kT/C terms are computed, not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -411,34 +488,34 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
      - kT/C of the 200 fF load (uV rms)
      - kT/C of Cf, 400 fF (uV rms)
    * - typical
-     - 412.5
-     - 25.2
+     - 464.7
+     - 32.0
      - 143.9
      - 101.8
    * - slow_cold
-     - 367.2
-     - 23.8
+     - 414.2
+     - 30.5
      - 137.3
      - 97.1
    * - fast_hot
-     - 475.4
-     - 28.4
+     - 539.3
+     - 35.6
      - 157.2
      - 111.2
    * - sf_cold
-     - 394.6
-     - 23.6
+     - 444.4
+     - 30.1
      - 137.3
      - 97.1
    * - fs_hot
-     - 441.5
-     - 28.7
+     - 499.7
+     - 36.0
      - 157.2
      - 111.2
 
-The integrated figure includes the flicker noise below about 1 MHz, which the reset of every conversion partly removes, so it overstates the noise of a sampled output. Added in power to the kT/C of Cf's reset, the estimate is under 0.5 mV rms at every corner, below 2 % of one row's 30 mV step.
+The integrated figure includes the flicker noise below about 1 MHz, which the reset of every conversion partly removes, so it overstates the noise of a sampled output. The first stage's cascodes and their bias add about 13 % to it against the first cut (412.5 uV at typical). Added in power to the kT/C of Cf's reset, the estimate is at most 0.55 mV rms (fast_hot), below 2 % of one row's 30 mV step.
 
 Implementation of the sequencer
 -------------------------------
 
-The sequencer goes through the kit's stock OpenROAD flow for ihp-sg13g2 (rtl/flow/run_flow.tcl) with the column's clock, 100 ns with 45 ns high, slow and fast corners, and a 5 % derate on early and late paths. In the same sign-off run the flow gave 151 cells with no routing or antenna violation, a worst setup slack of 24.495 ns (slow corner, the decision input that arrives 20 ns after the clk rise and is taken at the fall) and a worst hold slack of 0.117 ns (fast corner). The flow's delay cells on test, pattern and thr_sel place them at least 1.24 ns after the clk fall at the fast corner, against the 1 ns that the column's toggle needs (OpenSTA on the routed design of a flow run of 2026-12-25, with the earlier 30 ns high time, which moves no delay measured from the fall). LVS of the sequencer's layout is not run, because the flow's LVS step does not run as installed.
+The sequencer goes through the kit's stock OpenROAD flow for ihp-sg13g2 (rtl/flow/run_flow.tcl) with the column's clock, 100 ns with 45 ns high, slow and fast corners, and a 5 % derate on early and late paths. In the same sign-off run the flow gave 158 cells with no routing or antenna violation, a worst setup slack of 24.452 ns (slow corner, the decision input that arrives 20 ns after the clk rise and is taken at the fall) and a worst hold slack of 0.119 ns (fast corner, the removal check of the released reset). The flow's delay cells on test, pattern and thr_sel place them at least 1.22 ns after the clk fall at the fast corner (1.85 ns at the slow corner), against the 1 ns that the column's toggle needs, and wl_all, which has no such rule, 0.29 ns after it (OpenSTA on the routed design of a flow run of 2026-12-26). Output latches open while clk is low were tried for the column controls and dropped, because a flop launched at the fall into a latch that opens at the same fall always borrows time, and the flow then reads 0 ns of setup slack. LVS of the sequencer's layout is not run, because the flow's LVS step does not run as installed.

@@ -18,8 +18,8 @@ Integrator as one block with a split op-amp output
 Compensation zero near 1.2 times the unity-gain frequency
    The first cut set Rc to 2.7u/2u, which put the zero near 0.8 gm1/Cc. With all weights zero the loop gain above such a zero levels off just above one, which is the case the plan's review removed. Rc and its replica device M9 are now two 3.25u/2u units each, drawn as one common-centroid row (Rc, M9, M9, Rc) with dummies at its ends, and M6 is five 4u/1u units, each the size of M10. The zero_ratio bench prints the zero's place from the operating point as 1/(gm1 (Rc - 1/gm6)), with every unit found by its nets so that it reads the extracted core as well as the schematic, and a row of the project's own holds it between 1.0 and 1.4. On the extracted core it lies between 1.10 (slow_cold) and 1.26 (fast_hot) over the five corners, and between 1.03 and 1.33 over 16 mismatch seeds at those two corners, which a second row holds to the same bounds (zero_ratio runs of 2026-12-25). The price is phase margin in reset: 47.2 degrees at fast_hot on the extracted core (loopgain_reset run of 2026-12-25), against 49 degrees in the first cut.
 
-Open-loop gain below the plan's budget
-   The plan asked for 66 dB at out = 0.32 V. The first cut gives 52 to 54 dB (bias_op runs), because the NMOS devices of this process have a low output resistance at these lengths: a second stage at 2 um length instead of 1 um lowered its output conductance by only a quarter and tripled its gate capacitance. The finite gain shows as a gain error and as the remaining temperature drift of the reset offset (see 'Offset drift to 85 C'), and both are judged by the rows for linearity, offset and output error.
+Open-loop gain of 66 dB
+   The plan asks for at least 66 dB at out = 0.32 V. The first cut, a pmos pair on a 2u/2u nmos mirror, gave 53.6 (fast_hot) to 58.5 dB at 0.32 V and 54.5 to 60.0 dB at 0.8 V on the extracted core (open_loop runs of 2026-12-26), because the nmos devices of this process have a low output resistance at these lengths. A cascoded nmos mirror alone reached only 65 dB at fast_hot, where n1 sits one m6 gate voltage (0.29 V) above vss and must hold two saturation voltages of about 0.15 V, and the pair's own output conductance then limited the gain. The first stage is now cascoded on both sides: pmos cascodes of 4u/0.3u with their gates on vss above the pair, and a wide-swing cascode mirror (4u/0.5u under 16u/0.5u) whose gate bias comes from one ibias unit into a replica of the cascodes on a triode m14. The second stage, Rc, its replica and Cc are unchanged. A first try with 10u/1u pmos cascodes and an 8u/1u mirror lost 15 degrees of phase margin and 18 in reset to the poles at the pair's drains and at d1, and the smaller devices recovered them. The schematic's summed widths put x4 about 20 mV above the extracted core's, so m14 was sized on the extracted netlist. With 2.2u the gain was 67.2 dB at fast_hot, but at the crossing of ff, 1.08 V and 85 C it read 65.96 dB at out = 0.8 V, where the second stage's pmos load has only 0.28 V across it (make crossings, 2026-12-26). With 2.4u it reads 66.79 and 66.08 dB there, and 66.45 and 65.97 dB with 2.6u (open_loop runs of 2026-12-26, extracted core), so m14 is 2.4u. On the extracted core the gain is then 67.06 (fast_hot) to 71.47 dB at 0.32 V and 67.67 (fs_hot) to 72.50 dB at 0.8 V, and a row of the project's own holds both to 66 dB at every corner. At fast_hot and fs_hot the nmos cascodes run up to 49 mV below the model's saturation voltage in the schematic's bias_op, and the gain figures include this. The cascode bias adds 10 uA from the supply.
 
 Trim range as built
    Five bits of 0.5 mV give 32 levels about code 16, so the trim reaches -8.0 mV at code 0 and +7.5 mV at code 31. The specification's range of plus and minus 8 mV is met on the negative side only, and the step of 0.5 mV is kept.
@@ -40,7 +40,7 @@ Solver tolerance
    Most benches now use reltol 3e-4 instead of 1e-4, which takes about a quarter off their simulation time: every whole-column bench where each plate is driven (inl, memory, settling, power, offset and the model's runs), the column bench, and the latch and column_slice benches, whose rows count decisions and cells in error. On the same decks 3e-4 moved the memory figure at typical from 0.165 to 0.170 mV, the INL at fast_hot from 0.032 to 0.029 mV, the settling time at fast_hot from 24.39 to 24.65 ns and the latch's offset sigma at 0.32 V and slow_cold from 1.613 to 1.621 mV, and it changed no decision and no cell state (runs of 2026-12-25 and 2026-12-26, extracted core where the op-amp is in the bench). Where half the plates float (the column bench after its checkerboard write) it moved one output at fast_hot by 0.27 mV, far inside the 15 mV limit. column_random uses 2e-4, because at 3e-4 every one of its runs stopped with a time step too small during its first weight write (clean-clone CI run of 2026-12-26); at 2e-4 its worst error at typical moved from 0.956 to 0.942 mV. The loop benches keep 1e-4 and now sweep 100 kHz to 3 GHz at 20 points a decade, which moved the phase margins of the five corners by at most 0.03 degree. latch_trip takes 0.2 ns steps instead of 50 ps, strobes at 5 ns instead of 20 ns and brackets plus and minus 16 mV in nine halvings, the same 62.5 uV resolution as before; its sigmas at slow_cold with 16 seeds did not change. latch_window and column_slice take 1 ns steps instead of 0.2 ns; at fs_hot with 16 seeds no decision or cell state changed and the cells' write times moved by at most 0.01 ns (runs of 2026-12-26). The whole-column benches keep the 0.5 ns time step, because a 2 ns largest step moved the memory figure at fast_hot from 0.26 to 0.07 mV.
 
 Sign-off run time
-   A clean-clone CI run must stay within 2.5 CPU-hours, since a later machine may have only 2 cores. The clean-clone CI run of 2026-12-26 on commit 05160ff (8 cores) took 740 s of wall time and 4983 CPU-seconds as bash's `times` printed them at the end of .ci/run, and the run of commit 7cc393e, with the same benches, 721 s and 4941 CPU-seconds. The clean-clone run of commit d71ea07, whose benches differ only as listed below, took 1170 s and 8307 CPU-seconds, and a run of commit bbad3d9 on another machine took 1368 s and 9638 CPU-seconds, so the same decks have cost from 4941 to 9638 CPU-seconds. The shares below were logged in the d71ea07 run by a wrapper around ngspice; the remaining 264 s of that run are the flow, the Verilator and Icarus builds, KLayout, Magic, Netgen and the tests. The whole-column benches cost about 12 CPU-seconds a simulated 100 ns period in that run, so their periods are counted: memory 8 a corner, inl 17, column 16 (15.3 since commit 7cc393e), offset 9 a seed (3 at 27 C, and 3 at each of 0 and 85 C), the model 22 a corner (5 for its parameters and one sweep of 17), column_random 8 a pattern set, settling 1 (2 since commit 7cc393e) and power 1.
+   A clean-clone CI run must stay within 2.5 CPU-hours, since a later machine may have only 2 cores. The clean-clone CI run of 2026-12-26 on commit bbcf315 (8 cores) took 935 s of wall time and 6507 CPU-seconds as bash's `times` printed them at the end of .ci/run, and the run of commit 65c73cf, whose benches are the same, 831 s and 5804 CPU-seconds. Earlier clean-clone runs took 4983 CPU-seconds (commit 05160ff, before the block benches of the model and the cascoded op-amp), 8307 (d71ea07) and 9638 (bbad3d9, on another machine), so the same decks have cost up to twice as much from one run to another. The shares below were logged in the bbcf315 run by a wrapper around ngspice that recorded each run's user and system time, 6118 CPU-seconds in all; the remaining 389 s of that run are the flow, the Verilator and Icarus builds, KLayout, Magic, Netgen and the tests. The whole-column benches cost about 12 CPU-seconds a simulated 100 ns period, so their periods are counted: memory 8 a corner, inl 17, column 15.3, offset 9 a seed (3 at 27 C, and 3 at each of 0 and 85 C), the model's record 17 a corner, column_random 8 a pattern set, settling 2 and power 1. The model's block benches (row_charge 3 periods of one row, feedback_cap one AC point, open_loop, switch_charge 250 ns, integrator_step 200 ns, reset_recharge 400 ns twice, and the ladder's operating points) cost about 115 CPU-seconds a corner, 63 of them the two reset_recharge runs, and the record about 171 CPU-seconds a corner.
 
    .. list-table::
       :header-rows: 1
@@ -51,59 +51,60 @@ Sign-off run time
         - CPU-seconds
       * - offset, 16 seeds at typical
         - 32
-        - 1868
-      * - model, five corners
-        - 15
-        - 1278
-      * - inl
-        - 5
-        - 1024
+        - 1292
+      * - model, five corners, with its block benches
+        - 45
+        - 1197
       * - column
         - 5
-        - 953
+        - 656
+      * - inl
+        - 5
+        - 642
       * - loopgain, five corners and 16 seeds
         - 21
-        - 519
+        - 452
       * - latch_trip, 16 seeds at two corners
         - 32
-        - 487
-      * - column_random
-        - 4
-        - 464
+        - 381
       * - memory
         - 5
-        - 460
+        - 356
+      * - column_random
+        - 4
+        - 326
+      * - the neighbour_input fault (model at typical)
+        - 9
+        - 236
       * - column_slice, 16 seeds at two corners
         - 32
-        - 296
-      * - the neighbour_input fault (model at typical)
-        - 3
-        - 189
+        - 172
       * - latch_window, 16 seeds at two corners
         - 32
-        - 188
+        - 147
       * - core_loopgain (signoff/opamp.toml)
         - 5
-        - 123
+        - 100
       * - settling
         - 5
-        - 84
+        - 67
       * - loopgain_reset
         - 5
-        - 44
-      * - power
-        - 1
-        - 28
+        - 34
       * - the compute_switch_length fault
         - 1
         - 23
+      * - power
+        - 1
+        - 19
       * - zero_ratio
         - 37
         - 16
+      * - open_loop
+        - 5
+        - 4
 
-   Against the run before this one (28 min 21 s on 8 cores, and about 13,000 CPU-seconds as the review estimated it) the warm-up conversions are gone, the settling bench stops at the sampling instant instead of 340 ns, the power bench averages one period, the model's sweep is one run, the model fault is judged at typical alone, the latch_trip bench strobes at 5 ns, brackets plus and minus 16 mV and takes 0.2 ns steps, the latch_window bench strobes every 60 ns with the threshold_select cell alone, latch_window and column_slice take 1 ns steps, the row driver and the trim tree have 254 fewer devices, and most benches use the tolerance of 'Solver tolerance'.
-
-   Since the d71ea07 run the settling bench holds its compute phase to 200 ns (11.3 instead of 9.2 CPU-seconds at typical, decks run by hand on 2026-12-26), latch_trip reads its decision 20 ns after the strobe instead of 25 ns and ends each run at 26 ns, which left every trip point of 16 seeds at slow_cold and at fast_hot unchanged (runs of 2026-12-26), and the column bench ends at 1.53 us, just after its last decision is read. A largest step of 0.5 ns in latch_trip stopped one seed at fast_hot with a time step too small, so it keeps 0.2 ns. reset_recharge and switch_charge now simulate 400 ns and 250 ns, but no row uses them, so the sign-off does not run them.
+   Against the run before the d71ea07 one (28 min 21 s on 8 cores, and about 13,000 CPU-seconds as the review estimated it) the warm-up conversions are gone, the settling bench stops at the sampling instant instead of 340 ns, the power bench averages one period, the model's sweep is one run, the model fault is judged at typical alone, the latch_trip bench strobes at 5 ns, brackets plus and minus 16 mV and takes 0.2 ns steps, the latch_window bench strobes every 60 ns with the threshold_select cell alone, latch_window and column_slice take 1 ns steps, the row driver and the trim tree have 254 fewer devices, and most benches use the tolerance of 'Solver tolerance'. Since then the settling bench holds its compute phase to 200 ns, latch_trip reads its decision 20 ns after the strobe and ends each run at 26 ns, which left every trip point of 16 seeds at slow_cold and at fast_hot unchanged (runs of 2026-12-26), and the column bench ends at 1.53 us, just after its last decision is read. A largest step of 0.5 ns in latch_trip stopped one seed at fast_hot with a time step too small, so it keeps 0.2 ns.
 
 Switch parameter names
    The switch cell's NMOS length is the parameter lnmos, because ngspice reads ln as its logarithm function and stops on l={ln}.
@@ -167,13 +168,13 @@ First conversion after the operating point
    Cause: every bench starts from a DC operating point in the reset phase, and with the 30 ns reset the first conversion after it lay 1.3 mV (typical) to 3.3 mV (fs_hot) away from every later conversion with the same inputs (five-conversion decks at typical and fs_hot, schematic with the extracted core, 2026-12-25). The operating point is a settled reset, and every later reset was not (see 'Memory of the previous conversion'). The benches then left the first conversion out, which hid the memory and gave the offset and INL figures of the kindest history. Fix: the 45 ns reset. The memory row now compares the first conversion with a zero after a zero at every corner, and with the difference at most 0.29 mV (fast_hot, 2 pF on the ibias pin, sign-off run of the clean-clone CI run of 2026-12-26 on commit 7cc393e, extracted core) no bench leaves a conversion out.
 
 Model parameters from one history
-   Cause: with the 30 ns reset the column's output depended on the previous conversion. Count 1 after a full-scale conversion and count 1 after count 1 differed by 0.8 mV at typical and by 2.0 mV, with the other sign, at fs_hot, so the parameter run met each count after the neighbour that the sweep gave it, and the model kept no history term. With the 45 ns reset the memory is at most 0.29 mV, and the model still keeps no history term. That the model's parameters come from a whole-column run, not from block runs, is open (design review, finding 20).
+   Cause: the model bench took the offset, the row step and the gain error from counts 0, 1 and 16 of a whole-column run with the same history as the row-count sweep it was judged on, so the model was a line through three points of that sweep and its agreement figure was the sweep's own bow, which could not fail. Fix: every parameter now comes from a block bench at the same corner, and the whole-column record feeds none. The row step is the charge that one row delivers into a held summing node (row_charge) over Cf from an AC bench (feedback_cap). The gain error is -1/(1 + A beta), with 1/A the mean of the inverse open-loop gains at out = 0.32 V and 0.8 V (open_loop) and beta from the summing node's charge balance in switch_charge. The offset is switch_charge's zero-row output, the settling time constant the integrator's full-scale step (integrator_step), the trim step the ladder alone, and the memory the reset's residue after a full-scale and after a zero conversion (reset_recharge). The record is every count from 0 to 16 once in the order 6, 13, 2, 16, 8, 0, 11, 4, 15, 1, 9, 14, 3, 10, 5, 12, 7, first conversion included, each count after one at least five away.
 
 Memory of the previous conversion
-   Cause: at the start of reset S_rst joins the op-amp output, still at the last result, to the summing node, and the rows fall on the same edge. After a zero conversion the output sits at 0.8 V and pulls the summing node up to 0.54 V within 5 ns; after a full-scale one the rows' fall pulls it down by about 0.24 V. The op-amp slews and rings out through the reset loop, and with a 30 ns reset the summing node was still 0.2 to 1.5 mV from its final level when S_rst opened, by an amount that depends on the previous count. That residue reaches the output multiplied by (Cf + Cs + Cp)/Cf, 2.06 at typical (see 'Reset charge read from the output offset'). Diagnostic decks that saved the summing node, the op-amp output, ibias and vrc through a zero, zero, full, full, zero sequence found this (2026-12-25, extracted core, not kept): a conversion after a full-scale one read 1.10 mV below the same conversion after a zero one at typical and 3.15 mV above it at fs_hot. Tried on the same decks: a 40 ns reset left 0.18 mV at typical and 0.56 mV at fs_hot; a 40 ns reset with a 6u S_rst left 0.20 mV at fs_hot and 0.24 mV at slow_cold; a 45 ns reset left 0.09 to 0.23 mV over the five corners. A wider S_rst raised the reset loop's margin by only 1 degree (loopgain_reset at fast_hot, 47.2 to 48.3 degrees for 2u to 8u). What remains with the 45 ns reset is the op-amp's bias line: the ibias pin carries 1 pF of the tester's pin and about 1 pF of gates behind a 10 uA diode, it is kicked by the output's swing through the gate-drain capacitance of the second stage's load, and it recovers with a time constant near 20 ns. With that pin's capacitance cut to 0.1 pF in a diagnostic run, the memory at typical fell from 0.15 to 0.02 mV. Fix: clk is high for 45 ns (see 'Reset of 45 ns'). The memory bench runs zero, zero, full, full, zero, half, full and half-scale conversions and prints the largest difference between a count after a full-scale and after a zero conversion, and between the first conversion and a zero after a zero. Its row of the project's own holds it to 0.5 mV at every corner. With 1 pF on the ibias pin the sign-off run gave 0.18, 0.18, 0.26, 0.18 and 0.09 mV at typical, slow_cold, fast_hot, sf_cold and fs_hot (clean-clone CI run of commit d71ea07). Because the pin's capacitance sets how the bias line recovers, the memory bench was run at 0.5, 1, 2, 3, 5 and 10 pF at the five corners: the memory peaks at 2 pF at four corners (0.286 mV at fast_hot) and at 10 pF at fs_hot (0.139 mV), and it is smallest at 10 pF at the other four (runs of 2026-12-26, extracted core). The datasheet gives the pin 0.5 to 10 pF, and the memory bench runs at 2 pF: 0.19, 0.20, 0.29, 0.23 and 0.09 mV at the five corners (sign-off run of the clean-clone CI run of 2026-12-26 on commit 7cc393e, extracted core). At 2 pF a clk high time of 42.5 ns still holds the row (0.25 mV worst, at slow_cold), and 40 ns misses it at fs_hot (0.57 mV).
+   Cause: at the start of reset S_rst joins the op-amp output, still at the last result, to the summing node, and the rows fall on the same edge. After a zero conversion the output sits at 0.8 V and pulls the summing node up to 0.54 V within 5 ns; after a full-scale one the rows' fall pulls it down by about 0.24 V. The op-amp slews and rings out through the reset loop, and with a 30 ns reset the summing node was still 0.2 to 1.5 mV from its final level when S_rst opened, by an amount that depends on the previous count. That residue reaches the output multiplied by (Cf + Cs + Cp)/Cf, 2.06 at typical (see 'Reset charge read from the output offset'). Diagnostic decks that saved the summing node, the op-amp output, ibias and vrc through a zero, zero, full, full, zero sequence found this (2026-12-25, extracted core, not kept): a conversion after a full-scale one read 1.10 mV below the same conversion after a zero one at typical and 3.15 mV above it at fs_hot. Tried on the same decks: a 40 ns reset left 0.18 mV at typical and 0.56 mV at fs_hot; a 40 ns reset with a 6u S_rst left 0.20 mV at fs_hot and 0.24 mV at slow_cold; a 45 ns reset left 0.09 to 0.23 mV over the five corners. A wider S_rst raised the reset loop's margin by only 1 degree (loopgain_reset at fast_hot, 47.2 to 48.3 degrees for 2u to 8u). What remains with the 45 ns reset is the op-amp's bias line: the ibias pin carries 1 pF of the tester's pin and about 1 pF of gates behind a 10 uA diode, it is kicked by the output's swing through the gate-drain capacitance of the second stage's load, and it recovers with a time constant near 20 ns. With that pin's capacitance cut to 0.1 pF in a diagnostic run, the memory at typical fell from 0.15 to 0.02 mV. Fix: clk is high for 45 ns (see 'Reset of 45 ns'). The memory bench runs zero, zero, full, full, zero, half, full and half-scale conversions and prints the largest difference between a count after a full-scale and after a zero conversion, and between the first conversion and a zero after a zero. Its row of the project's own holds it to 0.5 mV at every corner. With 1 pF on the ibias pin the sign-off run gave 0.18, 0.18, 0.26, 0.18 and 0.09 mV at typical, slow_cold, fast_hot, sf_cold and fs_hot (clean-clone CI run of commit d71ea07). Because the pin's capacitance sets how the bias line recovers, the memory bench was run at 0.5, 1, 2, 3, 5 and 10 pF at the five corners: the memory peaks at 2 pF at four corners (0.286 mV at fast_hot) and at 10 pF at fs_hot (0.139 mV), and it is smallest at 10 pF at the other four (runs of 2026-12-26, extracted core). The datasheet gives the pin 0.5 to 10 pF, and the memory bench runs at 2 pF: 0.19, 0.20, 0.29, 0.23 and 0.09 mV at the five corners (sign-off run of the clean-clone CI run of 2026-12-26 on commit 7cc393e, extracted core). At 2 pF a clk high time of 42.5 ns still holds the row (0.25 mV worst, at slow_cold), and 40 ns misses it at fs_hot (0.57 mV). With the cascoded op-amp (see 'Open-loop gain of 66 dB') the memory is 0.17 to 0.22 mV at 2 pF over the five corners (sign-off run of commit bbcf315), its peak over the pin's range lies at 1 pF at fast_hot and fs_hot (0.226 mV at worst) and at 2 pF elsewhere, and clk high times of 42.5 and 40 ns leave at most 0.28 and 0.31 mV (memory runs of 2026-12-26, extracted core).
 
 Offset drift to 85 C
-   Cause: the offset after trim of 1.93 mV at 85 C was given to the drift of the op-amp's finite gain, but it came from the same unfinished reset. The residue on the summing node at the end of a 30 ns reset depends on how fast the reset loop slews and rings, and so on temperature and on each seed's mismatch, and a trim chosen at 27 C cannot follow it. With nominal devices at typical a zero after a zero moved by -0.35 mV to 0 C and -0.92 mV to 85 C against 27 C, while the first conversion after the operating point, whose reset had settled, moved by +0.07 and -0.31 mV (diagnostic decks of 2026-12-25). The review's run with S_rst at 0.5 um length (-9.2 to -9.6 mV at 85 C) fits this cause, since a longer switch slows the reset loop further; that case was not rerun here. Fix: the 45 ns reset. What is left is the finite gain: the summing node moves by 0.47 mV at 27 C and 0.63 mV at 85 C between the end of reset and the sampling instant at zero rows, as the op-amp output moves from the summing-node level to 0.8 V, and that shift reaches the output 2.06 times larger (see 'Reset charge read from the output offset'). The switch_charge bench, which runs the integrator with its op-amp, its sixteen rows and the ladder through the phase generator, gives -1.03, -1.06 and -1.36 mV at zero rows at 0, 27 and 85 C (typical, run of 2026-12-25, extracted core), the same drift as the whole column. The offset bench now judges zero rows after a full-scale and after a zero conversion at 0, 27 and 85 C on 16 seeds, and a row of the project's own holds the worse to 1 mV: 0.41 to 0.59 mV over the 16 seeds, the worst at 85 C after a full-scale conversion, and -0.46 to -0.28 mV at 85 C after a zero one (sign-off run of the clean-clone CI run of 2026-12-26, extracted core).
+   Cause: the offset after trim of 1.93 mV at 85 C was given to the drift of the op-amp's finite gain, but it came from the same unfinished reset. The residue on the summing node at the end of a 30 ns reset depends on how fast the reset loop slews and rings, and so on temperature and on each seed's mismatch, and a trim chosen at 27 C cannot follow it. With nominal devices at typical a zero after a zero moved by -0.35 mV to 0 C and -0.92 mV to 85 C against 27 C, while the first conversion after the operating point, whose reset had settled, moved by +0.07 and -0.31 mV (diagnostic decks of 2026-12-25). The review's run with S_rst at 0.5 um length (-9.2 to -9.6 mV at 85 C) fits this cause, since a longer switch slows the reset loop further; that case was not rerun here. Fix: the 45 ns reset. What is left is the finite gain: the summing node moves by 0.47 mV at 27 C and 0.63 mV at 85 C between the end of reset and the sampling instant at zero rows, as the op-amp output moves from the summing-node level to 0.8 V, and that shift reaches the output 2.06 times larger (see 'Reset charge read from the output offset'). The switch_charge bench, which runs the integrator with its op-amp, its sixteen rows and the ladder through the phase generator, gives -1.03, -1.06 and -1.36 mV at zero rows at 0, 27 and 85 C (typical, run of 2026-12-25, extracted core), the same drift as the whole column. The offset bench now judges zero rows after a full-scale and after a zero conversion at 0, 27 and 85 C on 16 seeds, and a row of the project's own holds the worse to 1 mV: 0.41 to 0.59 mV over the 16 seeds, the worst at 85 C after a full-scale conversion, and -0.46 to -0.28 mV at 85 C after a zero one (sign-off run of the clean-clone CI run of 2026-12-26, extracted core). Since the first stage was cascoded for 66 dB (see 'Open-loop gain of 66 dB') the summing node moves by only -0.03 mV at zero rows at typical (switch_charge), the offset moves by -0.06 to +0.04 mV from 27 to 85 C over the 16 seeds, and the row reads 0.16 to 0.43 mV (sign-off run of the clean-clone CI run of 2026-12-26 on commit bbcf315, extracted core).
 
 Stock flow timed a symmetric clock
    Cause: after global routing the stock flow writes its own SDC with the clock rebuilt without its waveform, so every later step, 6_report.json included, timed clk as 50 ns high. On a trial design the flow read 38.9 ns of setup slack where the 30 ns high time leaves 18.9 ns. Fix: rtl/flow/restore_clock.tcl reads the design's constraints again before that SDC is written, and the flow's own slacks now agree with the corner slacks that the flow bench reads from 6_final.odb (9.495 ns setup, 0.117 ns hold, flow run of 2026-12-25).
@@ -199,3 +200,16 @@ Reset charge read from the output offset
 
 INL order that turned the memory into gain
    Cause: the INL order 0, 16, 1, 15, 2, 14 and so on makes each count's previous count a linear function of the count (17 - k below 9 and 16 - k above), and the first conversion behaves like one after full scale, so the memory of the previous conversion became a gain error that the end-point line removed. For outputs carrying 0.1 mV a previous count, that order leaves 0.1 mV of INL. Fix: the counts run in the fixed shuffle 9, 4, 10, 16, 8, 3, 12, 1, 15, 0, 5, 13, 6, 11, 2, 14, 7, in which every count follows one at least five counts away and the previous count lies up to 13.4 counts off the end-point line. benches/inl_stimulus.tcl checks both properties when it writes the stimulus, and the known-answer case with 0.1 mV a previous count reads 1.34 mV. The column's INL is now 0.07 to 0.18 mV over the five corners, against 0.03 to 0.05 mV in the earlier order (inl runs of 2026-12-26, extracted core).
+
+Open-loop gain read through a resonant fixture
+   Cause: bias_op read the open-loop gain at 100 Hz through a DC-only loop of 1 GH into 0.7 pF, which resonates near 6 Hz, so part of out still returned to inn and the reading was not the open-loop gain. Fix: the open_loop bench holds inn with 1 F behind the same 1 GH, whose resonance lies near 5 uHz, reads the gain at 10 Hz, and keeps a reading only if the gain at 100 Hz agrees within 0.1 dB and out lies within 20 mV of its level. Its known-answer cases read 66.02 dB for a gain of 2000 with a 20 kHz pole, nothing through the 0.7 pF fixture, and nothing at 0.8 V for an output that saturates at 0.6 V. The first cut's core read 53.6 (fast_hot) to 58.5 dB at out = 0.32 V and 54.5 to 60.0 dB at 0.8 V (open_loop runs of 2026-12-26, extracted core).
+
+Row charge integrated from the current
+   Cause: row_charge first read the row's charge by integrating the current of a 0 V source on the held summing node after the run, and read 11.89 fC where the unit's 20.02 fF times the plate's 0.6 V step is 12.01 fC, because the current's narrow spikes are integrated from too few output points. Fix: the summing node is held by a 1 nF capacitor to vcm, whose charge the simulator integrates with its own time steps, and the charge is read as the capacitor's voltage change times 1 nF: 12.012 fC at typical (row_charge runs of 2026-12-26, schematic).
+
+Memory share from the reset residue
+   Cause: reset_recharge after a full-scale conversion leaves the summing node within 0.002 mV of its held level when S_rst opens, which would predict almost no memory, yet the memory bench finds a conversion after a full-scale one 0.17 to 0.18 mV below the same conversion after a zero one at typical. After a zero conversion the op-amp's output has to swing from 0.8 V to the summing node's level in the reset, against only 0.32 V after full scale, so the harder reset is the one after a zero conversion. Fix: the model takes its memory from the residue after both histories, -0.040 mV after a zero and -0.002 mV after a full-scale conversion at typical, so the share is 163 ppm of the previous output's distance from the reset level, or 0.08 mV after full scale. The rest of the measured memory, about 0.1 mV, is the op-amp's bias line recovering in the compute phase, which no block bench of the reset sees and the model does not carry (reset_recharge and memory runs of 2026-12-26 at typical, extracted core of the first cut). With the cascoded op-amp the share is 198 ppm at typical, 0.10 mV after a full-scale conversion, against 0.20 mV in the memory bench (sign-off run of commit bbcf315).
+
+Reset of the sequencer while clk is high
+   Cause: rst_n cleared every flop of the sequencer at once, so a tester reset while clk was high dropped test inside the clk-high phase, where the column's toggle rule does not allow it to change. Output latches open while clk is low were tried first: the stock flow mapped them to sg13g2_dllrq_1 and routed them cleanly, but a flop launched at the fall into a latch that opens at the same fall always borrows time, so OpenSTA read 0 ns of setup slack at both corners and hid the real margin. Fix: test, pattern, thr_sel and wl_all come from falling-edge flops with no asynchronous reset, cleared at the clk fall by the reset that is released through two flops. The tester's outputs thr_req, thr_pattern, done and pass still clear at once. The sequencer bench asserts resets 10 ns into clk high during the write, the half pattern and the full-scale strobe, and finds the column controls unchanged until the fall and cleared after it. The old sequencer fails six of its checks. The Icarus reset test counts unknown bits and, since this change, bits off their expected values.
+

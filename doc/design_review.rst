@@ -24,12 +24,12 @@ Plan review
      - S_cmp passing 0.56 V at slow_cold, 1.08 V is tens of kOhm with short devices, a pole near the crossover, and the loop was judged only at 0.32 and 0.8 V.
      - serious
      - S_cmp with a 8u/1u nmos and a 8u/0.13u pmos. The loop is judged at 0.32, 0.56 and 0.8 V for both weight patterns.
-     - ``make switch-ron`` (slow_cold): 1.83 kOhm at worst, at 0.60 V (budget 3 kOhm). Phase-margin rows at every corner: 59.5 degrees worst, at fast_hot (extracted core).
+     - ``make switch-ron`` (slow_cold): 1.83 kOhm at worst, at 0.60 V (budget 3 kOhm). Phase-margin rows at every corner: 59.8 degrees worst, at fast_hot (extracted core of the cascoded op-amp, clean-clone CI run of commit bbcf315).
    * - 3
      - A zero placed for the all-ones crossover leaves the all-zeros and reset loops crossing far above it.
      - serious
      - The zero is set against gm1/Cc and the loop is judged at both patterns and in reset. A row of the project's own holds the zero between 1.0 and 1.4 gm1/Cc.
-     - Phase-margin rows: 59.5 to 62.1 degrees over five corners, spread 2.6 degrees. Reset-stability row: 47.2 degrees worst at fast_hot (limit 45). Zero-placement row: 1.10 to 1.26 gm1/Cc (all on the extracted core).
+     - Phase-margin rows: 59.8 to 62.9 degrees over five corners, spread 3.1 degrees. Reset-stability row: 47.3 degrees worst at fast_hot (limit 45). Zero-placement row: 1.12 to 1.28 gm1/Cc (all on the extracted core of the cascoded op-amp, clean-clone CI run of commit bbcf315).
    * - 4
      - In test mode the latch was strobed while out was already moving back to the reset level.
      - serious
@@ -142,7 +142,7 @@ The first transistor cut met every row on nominal devices. Read as a whole, its 
 Crossings
 ---------
 
-Each block's shortest bench was run once at the crossings of the specification's ranges, outside the sign-off (``make crossings``, benches/crossings.toml, nominal devices, run of 2026-12-26 on commit d71ea07 with the 45 ns reset, the 12-device row driver and the pmos trim tree). The column benches (settling, memory) and the loop benches use the extracted op-amp core and every other bench is schematic. fast_hot_low_supply is ff at 1.08 V and 85 C. slow_cold_fast_passives is ss at 1.08 V and 0 C with the bcs rsil and cap_cmim, and fast_hot_slow_passives is ff at 1.32 V and 85 C with the wcs ones. No block stopped working and no row was missed.
+Each block's shortest bench was run once at the crossings of the specification's ranges, outside the sign-off (``make crossings``, benches/crossings.toml, nominal devices, run of 2026-12-26 on commit 65c73cf, with the cascoded op-amp). The column benches (settling, memory) and the loop and gain benches use the extracted op-amp core and every other bench is schematic. fast_hot_low_supply is ff at 1.08 V and 85 C. slow_cold_fast_passives is ss at 1.08 V and 0 C with the bcs rsil and cap_cmim, and fast_hot_slow_passives is ff at 1.32 V and 85 C with the wcs ones. No block stopped working and no row was missed. An earlier run with m14 at 2.2u, on commit 5dd4f02, missed the open-loop gain row at out = 0.8 V at fast_hot_low_supply with 65.96 dB, and m14 was widened to 2.4u (design notes, 'Open-loop gain of 66 dB').
 
 .. list-table::
    :header-rows: 1
@@ -154,36 +154,48 @@ Each block's shortest bench was run once at the crossings of the specification's
      - slow_cold_fast_passives
      - fast_hot_slow_passives
      - Limit
+   * - open_loop, gain at out = 0.32 and 0.8 V (dB)
+     - 71.5, 72.4
+     - 66.8, 66.1
+     - 71.5, 72.4
+     - 67.1, 68.6
+     - at least 66 (own row)
    * - loopgain, phase margin (deg)
-     - 62.0
-     - 59.2
-     - 56.8
-     - 64.8
+     - 62.8
+     - 59.4
+     - 57.5
+     - 65.2
      - at least 55
    * - loopgain_reset, phase margin (deg)
-     - 53.4
-     - 46.0
-     - 47.2
-     - 53.3
+     - 54.3
+     - 46.2
+     - 47.9
+     - 53.6
      - at least 45
    * - settling (ns)
-     - 23.9
-     - 25.1
-     - 23.1
-     - 25.0
+     - 25.8
+     - 26.1
+     - 24.2
+     - 27.3
      - at most 60
    * - memory (mV)
-     - 0.18
-     - 0.08
-     - 0.20
-     - 0.16
+     - 0.21
+     - 0.28
+     - 0.21
+     - 0.19
      - at most 0.5
    * - zero_ratio (x gm1/Cc)
-     - 1.10
-     - 1.25
-     - 1.10
+     - 1.12
      - 1.26
+     - 1.12
+     - 1.28
      - 1.0 to 1.4
+   * - row_charge, charge of a weight of one and of zero (fC)
+     - 13.17, -0.001
+     - 10.84, 0.013
+     - 10.84, -0.001
+     - 13.18, 0.015
+     - reported
    * - switch_ron, S_cmp worst (kOhm)
      - 1.83
      - 0.85
@@ -203,10 +215,10 @@ Each block's shortest bench was run once at the crossings of the specification's
      - 1.49
      - reported
    * - reset_recharge after full scale, out to 0.1 mV after S_pre closes and summing node to 0.1 mV after the clk rise (ns)
-     - 23.3, 29.6
-     - 26.8, 38.9
-     - 25.5, 31.1
-     - 26.1, 28.2
+     - 24.0, 29.4
+     - 25.0, 31.8
+     - 24.0, 29.0
+     - 20.5, 26.2
      - before S_rst opens near 45
    * - phase_gen, sequence errors and least gap (ns)
      - 0, 1.20
@@ -239,12 +251,12 @@ Each block's shortest bench was run once at the crossings of the specification's
      - 0
      - 0
 
-The least margin is the compute-phase phase margin at slow_cold_fast_passives, 1.8 degrees above the specification's 55 degrees, because the bcs cap_cmim lowers Cc and raises the crossover while the slow second stage keeps its pole. The reset loop at fast_hot_low_supply keeps 1.0 degree, and it is also where the summing node takes longest to recover in reset, 38.9 ns, which leaves 6.6 ns before S_rst opens; the memory there is 0.08 mV.
+The least margins are the open-loop gain at out = 0.8 V at fast_hot_low_supply, 0.08 dB above the project's own 66 dB, where the second stage's pmos load has 0.28 V across it, and the compute-phase phase margin at slow_cold_fast_passives, 2.5 degrees above the specification's 55 degrees, because the bcs cap_cmim lowers Cc and raises the crossover while the slow second stage keeps its pole. The reset loop at fast_hot_low_supply keeps 1.2 degrees, and it is also where the summing node takes longest to recover in reset, 31.8 ns, which leaves 13.6 ns before S_rst opens. The row's charge follows the cap_cmim corner (10.84 fC with bcs, 13.18 fC with wcs), as Cf does, so the row step holds its ratio.
 
 Mismatch
 --------
 
-These rows run with fixed seeds in the sign-off of the clean-clone CI run of 2026-12-26, on the shortest bench that shows each case.
+These rows run with fixed seeds in the sign-off of the clean-clone CI run of 2026-12-26 on commit bbcf315, with the cascoded op-amp, on the shortest bench that shows each case.
 
 .. list-table::
    :header-rows: 1
@@ -257,19 +269,19 @@ These rows run with fixed seeds in the sign-off of the clean-clone CI run of 202
    * - offset (the specification's)
      - output offset after trim, 16 seeds at typical over 0 to 85 C
      - at most 2 mV
-     - 0.59 mV worst (seed 6 at 85 C, after a full-scale conversion), 1.41 mV of margin (extracted core)
+     - 0.43 mV worst (seed 9 at 85 C, after a full-scale conversion), 1.57 mV of margin (extracted core)
    * - offset_in_use
      - the same runs, judged after a zero and after a full-scale conversion
      - at most 1 mV
-     - 0.59 mV worst, 0.41 mV of margin (extracted core)
+     - 0.43 mV worst, 0.57 mV of margin (extracted core)
    * - loop_mismatch
      - compute-phase phase margin, 16 seeds at typical
      - at least 55 deg
-     - 61.5 to 62.8 deg, 6.5 deg of margin (extracted core)
+     - 62.1 to 63.6 deg, 7.1 deg of margin (extracted core)
    * - zero_mismatch
      - lead zero over gm1/Cc from the operating point, 16 seeds at slow_cold and fast_hot
      - 1.0 to 1.4
-     - 1.03 (slow_cold) to 1.33 (fast_hot), 0.03 of margin at the low bound (extracted core)
+     - 1.05 (slow_cold) to 1.35 (fast_hot), 0.05 of margin at each bound (extracted core)
    * - weight_cell_mismatch
      - a write of each value and a hold through compute periods, 16 seeds at sf_cold and fs_hot
      - no cell in error
@@ -282,6 +294,8 @@ These rows run with fixed seeds in the sign-off of the clean-clone CI run of 202
      - trip point at 0.32, 0.56 and 0.80 V, 16 seeds at slow_cold and fast_hot
      - sigma at most 2 mV
      - sigma 1.62, 1.10 and 1.25 mV worst, 0.38 mV of margin at 0.32 V and slow_cold (schematic)
+
+Three blocks whose accuracy rests on matching were also run with 16 seeds outside the sign-off (runs of 2026-12-26). The open-loop gain of the cascoded core at its hot corners is 66.83 to 67.43 dB at out = 0.32 V and 68.31 to 68.91 dB at 0.8 V at fast_hot, and 67.51 to 68.27 dB and 67.34 to 68.39 dB at fs_hot (open_loop, extracted core). One row delivers 11.94 to 12.05 fC at sf_cold and 11.95 to 12.05 fC at fs_hot for a weight of one (sigma 0.030 fC, 0.25 %), every seed wrote both values, and a zero-weight row delivers under 0.009 fC (row_charge, schematic). Cf over twenty row units is 0.9967 to 1.0068 at typical (sigma 0.23 %, feedback_cap, schematic), so a row's step spreads by about 0.07 mV from seed to seed.
 
 Review of the model, the sequencer and the flow
 -----------------------------------------------
@@ -331,7 +345,7 @@ The model, the sequencer and its flow were read against the column's netlists an
 Review of the signed-off column
 -------------------------------
 
-The column with its drawn core, model, sequencer and datasheet was run again in a clean clone and read as a designer would, with conversions taken after a zero, a half-scale and a full-scale one. Findings 20 to 22 are left to later work and stay open here.
+The column with its drawn core, model, sequencer and datasheet was run again in a clean clone and read as a designer would, with conversions taken after a zero, a half-scale and a full-scale one. Findings 20 to 23 were closed by the later work on the op-amp's gain, the model and the sequencer, in the clean-clone CI run of 2026-12-26 on commit bbcf315.
 
 .. list-table::
    :header-rows: 1
@@ -360,23 +374,23 @@ The column with its drawn core, model, sequencer and datasheet was run again in 
    * - 20
      - The model took offset, step and gain error from counts 0, 1 and 16 of a whole-column run with the same history as the sweep it is judged on, so it is a line through three points of that sweep.
      - serious
-     - Open: parameters from block benches and a record of the model's own are later work.
-     - The model bench still runs as before, now without the warm-up conversion and with one sweep run: 0.06 to 0.26 mV.
+     - Every parameter comes from a block bench at the same corner: the row step from one row's charge into a held summing node over Cf from an AC run, the gain error from the open-loop gain and the feedback factor, the offset from the integrator's switches at the end of reset, the time constant from the integrator's step, the memory from the reset's residue after both histories, the trim step from the ladder alone. The judged record is the model bench's own, every count once in a scrambled order with the first conversion (design notes, 'Model parameters from one history').
+     - Model rows: 0.21 to 0.35 mV over the five corners (limit 5 mV, model and extracted core). The planted fault that wires one row to its neighbour's input reads 30.06 mV at typical, with the block parameters unchanged. tests/model_parameters_test.tcl: 50 cases, among them known answers, both orders, a swapped charge and capacitance, an ascending order and garbled inputs.
    * - 21
      - bias_op read the open-loop gain at 100 Hz through a DC fixture that resonates near 6 Hz, and the plan's 66 dB is not reached.
      - moderate
-     - Open: a gain reading clear of the fixture, and the gain brought to 66 dB, are later work.
-     - none yet
+     - The open_loop bench reads the gain at 10 Hz through a fixture that resonates near 5 uHz, at out = 0.32 V and 0.8 V, and keeps a reading only if the gain at 100 Hz agrees. The first stage is cascoded on both sides, pmos cascodes above the pair and a wide-swing nmos cascode mirror biased from ibias, and the second stage, Rc and Cc are as before. A row of the project's own holds at least 66 dB at both levels at every corner (design notes, 'Open-loop gain read through a resonant fixture' and 'Open-loop gain below the plan's budget').
+     - Open-loop gain rows: 67.06 (fast_hot) to 71.47 dB at 0.32 V and 67.67 (fs_hot) to 72.50 dB at 0.8 V (extracted core; the first cut gave 53.6 to 60.0 dB). With 16 seeds at fast_hot and fs_hot, 66.83 dB worst (runs of 2026-12-26). The phase margin (59.8 to 62.9 degrees), the reset loop (47.3 degrees worst), settling (26.6 ns worst) and the zero (1.12 to 1.28, and 1.05 to 1.35 over 16 seeds) hold in the same run. signoff/opamp.toml: SIGNOFF PASS. At the crossing of ff, 1.08 V and 85 C: 66.79 and 66.08 dB.
    * - 22
      - The sequencer's reset is asynchronous, so a reset while clk is high drops test outside the clk-low window that the toggle rule needs.
      - minor
-     - Open: test, pattern and thr_sel to change only while clk is low under reset too, with a bench case, is later work.
-     - none yet
+     - test, pattern, thr_sel and wl_all come from falling-edge flops with no asynchronous reset, cleared at the clk fall by the reset, while the tester's outputs still clear at once. Output latches were tried and dropped, since their time borrowing read 0 ns of setup slack (design notes, 'Reset of the sequencer while clk is high').
+     - sequencer bench: resets 10 ns into clk high during the write, the half pattern and the full-scale strobe leave the column controls unchanged until the fall and cleared after it, every following start passes, a latch deciding 17 ns after the strobe passes, and one deciding 50 ns after it is read as a failure with six stale reads (failures = 0; the earlier sequencer fails six checks). Reset test: no unknown and no wrong output bit. Flow: 158 cells, no violation, setup 24.452 ns, hold 0.119 ns.
    * - 23
      - The CI run took about 13,000 CPU-seconds, near 108 minutes on a 2-core machine against a 120-minute limit.
      - moderate
      - The periods of every bench are counted and what no figure used is cut: the warm-up conversions, the settling bench's 240 ns after the sampling instant, the model's split sweep, the model fault's four extra corners, the latch benches' idle time. A 12-device row driver and a pmos-only trim tree take 254 devices out of the column, and most benches use reltol 3e-4, which moved no figure that was compared by more than 0.3 mV or 0.3 ns (design notes, 'Solver tolerance' and 'Sign-off run time').
-     - Clean-clone CI run of 2026-12-26: 8307 CPU-seconds by bash's ``times``, 1170 s of wall time on 8 cores.
+     - Clean-clone CI runs: 8307 CPU-seconds (commit d71ea07), 4983 (commit 05160ff) and 6507 (commit bbcf315, with the block benches of the model) by bash's ``times``, 935 s of wall time on 8 cores.
 
 Review of the benches
 ---------------------
@@ -406,7 +420,7 @@ The landed reset and offset work was run again in a clean clone and its benches 
      - The memory of the previous conversion depends on the capacitance at the ibias pin, which the benches held at 1 pF, and the datasheet gave no range for it.
      - moderate
      - The datasheet's pins table gives 0.5 to 10 pF for the ibias pin, and the memory bench runs at 2 pF, the worst point of that range.
-     - Memory bench over 0.5, 1, 2, 3, 5 and 10 pF at the five corners: 0.286 mV worst, at 2 pF and fast_hot (limit 0.5 mV; runs of 2026-12-26, extracted core).
+     - Memory bench over 0.5, 1, 2, 3, 5 and 10 pF at the five corners: 0.286 mV worst, at 2 pF and fast_hot (limit 0.5 mV; runs of 2026-12-26, extracted core). With the cascoded op-amp the peak lies at 1 pF at fast_hot and fs_hot and at 2 pF at the other corners, 0.226 mV at worst (1 pF, fast_hot) against 0.219 mV at 2 pF, where the bench still runs (runs of 2026-12-26 on commit bbcf315).
    * - 27
      - switch_charge reported -0.4 times the zero-row output offset as the reset's charge, though most of that offset is the finite gain's shift, so half a femtocoulomb of extra injection could hide in it. The notes gave the factor from the summing node to out as 1.7 in one place and 2.2 in another.
      - moderate

@@ -20,7 +20,7 @@ The column is hand-written SPICE in sg13_lv MOS, rsil and cap_cmim, and runs fro
 
 | Block | File | Function |
 |---|---|---|
-| opamp | circuits/opamp.sp, layout/opamp.py | PMOS-input two-stage Miller op-amp with the triode Rc, Cc and the replica bias, drawn and extracted |
+| opamp | circuits/opamp.sp, layout/opamp.py | PMOS-input two-stage Miller op-amp, its first stage cascoded on both sides, with the triode Rc, Cc and the replica bias, drawn and extracted |
 | integrator | circuits/integrator.sp | op-amp, S_rst, S_pre, S_cmp and Cf; the op-amp output is a port of its own, where the loop benches break the loop |
 | feedback_cap | circuits/feedback_cap.sp | Cf as twenty row units |
 | column_row | circuits/column_row.sp | one row: row driver, weight cell, unit capacitor |
@@ -34,64 +34,67 @@ The column is hand-written SPICE in sg13_lv MOS, rsil and cap_cmim, and runs fro
 | phase_generator | circuits/phase_generator.sp | non-overlapping phases and the test-mode toggle |
 | strongarm_latch | circuits/strongarm_latch.sp | dynamic preamplifier with nmos and pmos input pairs, a delayed StrongARM and an SR latch |
 | column | circuits/column.sp | the top, with the estimated wire loads of the nets still to be drawn |
-| column model | model/column_model.sv | real-number SystemVerilog model of the column, parameters from block runs at each corner |
+| column model | model/column_model.sv, benches/model.tcl | real-number SystemVerilog model of the column, its parameters from block benches at each corner |
 | sequencer | rtl/sequencer.sv, rtl/flow/ | self-test sequencer for the tester, and its stock OpenROAD flow on ihp-sg13g2 |
 
 ## Results
 
-The figures below come from the sign-off run of 2026-12-26 (`signoff run signoff/wheelsum.toml`, run by `make test` in a clean clone of commit 7cc393e with an empty HOME), at the corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 85 C), sf_cold (sf, 1.08 V, 0 C) and fs_hot (fs, 1.08 V, 85 C). In the rows marked extracted core, the op-amp is its extracted layout (with wiring capacitance) and every other block is its schematic. The rows marked schematic simulate blocks that are not drawn. Rows marked model come from the real-number model in Verilator against the column with the extracted core, and rows marked logic from the sequencer's Verilator bench, its Icarus reset test and its stock OpenROAD flow. clk is high for 45 ns (reset) and low for 55 ns (compute) in every bench, except that the settling bench holds clk low after its first reset and reset_recharge holds its second reset, so that each judges against a settled level.
+The figures below come from the sign-off run of 2026-12-26 (`signoff run signoff/wheelsum.toml`, run by `make test` in a clean clone of commit bbcf315 with an empty HOME), at the corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 85 C), sf_cold (sf, 1.08 V, 0 C) and fs_hot (fs, 1.08 V, 85 C). In the rows marked extracted core, the op-amp is its extracted layout (with wiring capacitance) and every other block is its schematic. The rows marked schematic simulate blocks that are not drawn. Rows marked model come from the real-number model in Verilator against the column with the extracted core, and rows marked logic from the sequencer's Verilator bench, its Icarus reset test and its stock OpenROAD flow. clk is high for 45 ns (reset) and low for 55 ns (compute) in every bench, except that the settling bench holds clk low after its first reset and reset_recharge holds its second reset, so that each judges against a settled level.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Phase margin, compute phase | at least 55 deg | 59.5 deg | fast_hot | extracted core |
-| Phase-margin spread over the five corners | at most 12 deg (stretch 8) | 2.6 deg | | extracted core |
-| Phase margin in reset | at least 45 deg | 47.2 deg | fast_hot | extracted core |
-| Settling to 3 mV of a 480 mV step | at most 60 ns (stretch 40) | 24.7 ns | fast_hot | extracted core |
+| Phase margin, compute phase | at least 55 deg | 59.8 deg | fast_hot | extracted core |
+| Phase-margin spread over the five corners | at most 12 deg (stretch 8) | 3.1 deg | | extracted core |
+| Phase margin in reset | at least 45 deg | 47.3 deg | fast_hot | extracted core |
+| Settling to 3 mV of a 480 mV step | at most 60 ns (stretch 40) | 26.6 ns | fs_hot | extracted core |
 | INL, counts 0 to 16 | at most 7.5 mV | 0.18 mV | fast_hot | extracted core |
-| Offset after trim, 0 to 85 C, 16 seeds | at most 2 mV | 0.59 mV | typical, seed 6, 85 C, after a full-scale conversion | extracted core |
-| Offset before trim, 27 C, 16 seeds | reported | −1.12 to −0.94 mV | typical | extracted core |
-| Compute-mode power | at most 0.35 mW | 0.130 mW | typical | extracted core |
-| Output error, random weights and inputs | at most 15 mV | 0.94 mV | typical, pattern set 3 | extracted core |
-| Output error, written weights and directed counts | at most 15 mV | 2.48 mV | fast_hot | extracted core |
+| Offset after trim, 0 to 85 C, 16 seeds | at most 2 mV | 0.43 mV | typical, seed 9, 85 C, after a full-scale conversion | extracted core |
+| Offset before trim, 27 C, 16 seeds | reported | −0.28 to +0.03 mV | typical | extracted core |
+| Compute-mode power | at most 0.35 mW | 0.143 mW | typical | extracted core |
+| Output error, random weights and inputs | at most 15 mV | 0.31 mV | typical, pattern set 3 | extracted core |
+| Output error, written weights and directed counts | at most 15 mV | 1.11 mV | fast_hot | extracted core |
 | Wrong self-test decisions | 0 | 0 | every corner | extracted core |
-| Model against transistors, counts 0 to 16 | at most 5 mV | 0.26 mV | fast_hot | model and extracted core |
+| Model against a scrambled transistor record of counts 0 to 16 | at most 5 mV | 0.35 mV | fs_hot | model and extracted core |
 | Failed checks of the sequencer bench | 0 | 0 | | logic |
 | Sequencer outputs unknown after reset | 0 | 0 | | logic |
 | Routing and antenna violations of the sequencer | 0 | 0 | | logic |
-| Sequencer setup and hold slack, 5 % derate | at least 0 | 24.495 and 0.117 ns | slow and fast | logic |
+| Sequencer setup and hold slack, 5 % derate | at least 0 | 24.452 and 0.119 ns | slow and fast | logic |
 
-Every accuracy figure includes the first conversion after the simulator's operating point. The offset is judged at zero rows after a zero and after a full-scale conversion, at 0, 27 and 85 C, and the worse counts. At 0 and 85 C the column runs at the chosen code. At 27 C the figure after trim is computed, not simulated: it is the untrimmed output moved by the chosen code times the ladder step measured in the same run. A run at the chosen code and 27 C on seeds 1 to 3 at typical agreed with it within 4.4 uV after either history (run of 2026-12-26, extracted core). The INL takes the counts in a fixed shuffle, each after one at least five counts away and with the previous count off any line in the count, against the line through counts 0 and 16. Before trim the offset is the integrator's own, -1.06 mV at typical with nominal devices, of which the finite gain's shift of the summing node gives -0.96 mV and the 0.095 fC that the reset's switches leave gives -0.24 mV (switch_charge, run of 2026-12-26, extracted core).
+Every accuracy figure includes the first conversion after the simulator's operating point. The offset is judged at zero rows after a zero and after a full-scale conversion, at 0, 27 and 85 C, and the worse counts. At 0 and 85 C the column runs at the chosen code. At 27 C the figure after trim is computed, not simulated: it is the untrimmed output moved by the chosen code times the ladder step measured in the same run. A run at the chosen code and 27 C on seeds 1 to 3 at typical agreed with it within 4.4 uV after either history (run of 2026-12-26, extracted core). The INL takes the counts in a fixed shuffle, each after one at least five counts away and with the previous count off any line in the count, against the line through counts 0 and 16. Before trim the offset is the integrator's own, -0.17 mV at typical with nominal devices, of which the 0.096 fC that the reset's switches leave gives -0.24 mV, the finite gain's shift of the summing node -0.06 mV, and the op-amp's bias line, still recovering at the sampling instant, +0.12 mV (switch_charge in the model bench of the same sign-off run, extracted core).
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Memory of the previous conversion, and the first conversion against a later one, 2 pF on ibias | at most 0.5 mV | 0.29 mV | fast_hot | extracted core |
-| Output at the sampling instant against its settled value, full-scale step | at most 3 mV | 0.034 mV | fast_hot | extracted core |
-| Offset after trim, 0 to 85 C, 16 seeds, after either previous count | at most 1 mV | 0.59 mV | typical, seed 6, 85 C | extracted core |
-| Model against transistors at typical, the row the model fault is judged on | at most 5 mV | 0.17 mV | typical | model and extracted core |
-| Lead zero over gm1/Cc | 1.0 to 1.4 | 1.10 to 1.26 | slow_cold to fast_hot | extracted core |
-| Lead zero over gm1/Cc, 16 seeds | 1.0 to 1.4 | 1.03 to 1.33 | slow_cold seed 9 to fast_hot | extracted core |
-| Phase margin, compute phase, 16 seeds | at least 55 deg | 61.5 deg | typical, seed 11 | extracted core |
+| Memory of the previous conversion, and the first conversion against a later one, 2 pF on ibias | at most 0.5 mV | 0.22 mV | fast_hot | extracted core |
+| Output at the sampling instant against its settled value, full-scale step | at most 3 mV | 0.032 mV | fast_hot | extracted core |
+| Offset after trim, 0 to 85 C, 16 seeds, after either previous count | at most 1 mV | 0.43 mV | typical, seed 9, 85 C | extracted core |
+| Model against transistors at typical, the row the model fault is judged on | at most 5 mV | 0.21 mV | typical | model and extracted core |
+| Op-amp open-loop gain at out = 0.32 V | at least 66 dB | 67.06 dB | fast_hot | extracted core |
+| Op-amp open-loop gain at out = 0.8 V | at least 66 dB | 67.67 dB | fs_hot | extracted core |
+| Lead zero over gm1/Cc | 1.0 to 1.4 | 1.12 to 1.28 | slow_cold to fast_hot | extracted core |
+| Lead zero over gm1/Cc, 16 seeds | 1.0 to 1.4 | 1.05 to 1.35 | slow_cold to fast_hot seed 16 | extracted core |
+| Phase margin, compute phase, 16 seeds | at least 55 deg | 62.1 deg | typical, seed 1 | extracted core |
 | Weight cells in error after write and hold, 16 seeds | 0 | 0 | sf_cold and fs_hot | schematic |
 | Self-test latch, wrong decisions 10 mV about each window threshold, 16 seeds | 0 | 0 | slow_cold and fast_hot | schematic |
 | Self-test latch offset sigma at 0.32, 0.56 and 0.80 V, 16 seeds | at most 2 mV | 1.62 mV | 0.32 V, slow_cold | schematic |
+| Sequencer outputs off their expected values under reset, a reset while clk is high included | 0 | 0 | | logic |
 
-The memory figure is the largest of four differences at each corner: zero, half and full-scale outputs after a full-scale conversion against the same after a zero one, and the first conversion after the operating point against a zero after a zero. With 2 pF on the ibias pin, the worst of 0.5 to 10 pF, it is 0.19, 0.20, 0.29, 0.23 and 0.09 mV at typical, slow_cold, fast_hot, sf_cold and fs_hot. With the earlier 30 ns reset the same difference was 1.1 mV at typical and 3.2 mV at fs_hot (doc/design_notes.rst, 'Memory of the previous conversion').
+The memory figure is the largest of four differences at each corner: zero, half and full-scale outputs after a full-scale conversion against the same after a zero one, and the first conversion after the operating point against a zero after a zero. With 2 pF on the ibias pin, the worst of 0.5 to 10 pF in runs of the earlier op-amp, it is 0.20, 0.21, 0.22, 0.20 and 0.17 mV at typical, slow_cold, fast_hot, sf_cold and fs_hot. With the earlier 30 ns reset the same difference was 1.1 mV at typical and 3.2 mV at fs_hot (doc/design_notes.rst, 'Memory of the previous conversion').
 
 The settling bench holds clk low after its reset and takes the settled output as the mean over 180 to 200 ns. The settling time is the last crossing of 3 mV about that value, and the sample error is the output at 98 ns, where the load samples it in a 100 ns period, against that value.
 
-The drawn core alone is judged by `signoff run signoff/opamp.toml`: DRC with no error, an LVS match, an area of 1016.1 um2 and a compute-phase phase margin of the core in its feedback network of 59.5 deg at worst, at fast_hot (core_loopgain, extracted core). Its verdict is SIGNOFF PASS.
+The drawn core alone is judged by `signoff run signoff/opamp.toml`: DRC with no error, an LVS match, an area of 1107.1 um2 and a compute-phase phase margin of the core in its feedback network of 59.8 deg at worst, at fast_hot (core_loopgain, extracted core). Its verdict is SIGNOFF PASS.
 
 ![op-amp core](doc/opamp_layout.png)
 
-The picture is made from the built GDS by `make picture`. The input pair sits in two rows of four 4u/1u units (ABBA over BAAB) with end dummies, under the row of 5u/1u bias units. Cc fills the right half, and the Rc and M9 units (Rc, M9, M9, Rc), the mirror and the second stage with M10 beside M6 lie below it.
+The picture is made from the built GDS by `make picture`. The input pair sits in two rows of four 4u/1u units (ABBA over BAAB) with end dummies and its two pmos cascodes to the left of the lower row, under the row of 10u/1u bias units, which the cascode bias's unit m12 leads. Cc fills the right half, and the Rc and M9 units (Rc, M9, M9, Rc), the mirror (ABBA) with its nmos cascodes and their bias replica beside it, and the second stage with M10 beside M6 lie below it.
 
 By design the trim reaches -8.0 mV at code 0 and +7.5 mV at code 31 in nominal steps of 0.5 mV, since five bits give 32 levels about code 16. With the ladder step of the transistors (0.4924 mV at typical) the model's trim sweep gives -7.88 to +7.39 mV about code 16 (`make model-records`, model, run of 2026-12-26).
 
-The verdict of the column's run is SIGNOFF PASS. signoff/pending holds one row, the multi-column macro that shares the replica bias, which is not built yet. The four planted faults are caught: the short S_cmp nmos by the phase margin at slow_cold (53.97 deg), one row wired to its neighbour's input by the model agreement at typical (29.8 mV), the sequencer expecting the wrong value against the low threshold by its bench (18 failed checks), and the moved drain of the input pair by LVS of the drawn core.
+The verdict of the column's run is SIGNOFF PASS. signoff/pending holds one row, the multi-column macro that shares the replica bias, which is not built yet. The four planted faults are caught: the short S_cmp nmos by the phase margin at slow_cold (54.55 deg), one row wired to its neighbour's input by the model agreement at typical (30.06 mV, with every block parameter unchanged), the sequencer expecting the wrong value against the low threshold by its bench (24 failed checks), and the moved drain of the input pair by LVS of the drawn core.
 
-The whole CI run (`.ci/run`, a clean clone of commit 05160ff with an empty HOME, on 8 cores on 2026-12-26) took 12 min 20 s (740 s) of wall time and 4983 CPU-seconds (1.38 CPU-hours: 4930.3 s user and 52.9 s system of its children, as bash's `times` at the end of .ci/run printed them), against a budget of 2.5 CPU-hours (9,000 CPU-seconds) for a machine with 2 cores. Its verdicts were SIGNOFF PASS on both configurations, with the lock compared, and every figure equal to the run of commit 7cc393e above, whose benches are the same (721 s and 4941 CPU-seconds). Earlier clean-clone runs of nearly the same benches took 8307 CPU-seconds (commit d71ea07) and 9638 (commit bbad3d9, on another machine), so the CPU time of one set of benches differs widely between runs, and the budget is kept with that spread in mind. Each bench's share is in doc/design_notes.rst ('Sign-off run time').
+The whole CI run (`.ci/run`, a clean clone of commit bbcf315 beside the shared documents, with an empty HOME, on 8 cores on 2026-12-26, with a wrapper around ngspice on the PATH that logged each run's CPU time) took 15 min 35 s (935 s) of wall time and 6507 CPU-seconds (1.81 CPU-hours: 6441.8 s user and 65.0 s system of its children, as bash's `times` at the end of .ci/run printed them), against a budget of 2.5 CPU-hours (9,000 CPU-seconds) for a machine with 2 cores. Its verdicts were SIGNOFF PASS on both configurations, with the lock compared. The run of commit 65c73cf, whose benches differ only in taking the column benches' output error as printed, took 831 s and 5804 CPU-seconds and failed on that one row, whose 0.307 mV the sign-off read as a wrong unit. Earlier clean-clone runs took 4983 CPU-seconds (commit 05160ff), 8307 (d71ea07) and 9638 (bbad3d9, on another machine), so the CPU time of one set of benches differs widely between runs, and the budget is kept with that spread in mind. Each bench's share is in doc/design_notes.rst ('Sign-off run time').
 
 ## Getting started
 
