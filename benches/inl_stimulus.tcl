@@ -1,4 +1,5 @@
 # types out benches/include/inl_stimulus.sp: counts 0 to 16, each after a distant one
+source [file join [file dirname [info script]] row_stimulus.tcl]
 set order {9 4 10 16 8 3 12 1 15 0 5 13 6 11 2 14 7}
 set rows 16
 set period 100
@@ -33,23 +34,8 @@ foreach count $order {
     incr index
 }
 
-# row r is high in every conversion whose count exceeds r, changed 12 ns into the reset, after the weight write
 for {set row 0} {$row < $rows} {incr row} {
-    set level 0
-    set points "0 0"
-    set conversion 0
-    foreach count $order {
-        set high [expr {$count > $row}]
-        if {$high != $level} {
-            set start [expr {$conversion * $period + 12}]
-            set from [expr {$level ? "{vdd}" : "0"}]
-            set to [expr {$high ? "{vdd}" : "0"}]
-            append points " ${start}n $from ${start}.2n $to"
-            set level $high
-        }
-        incr conversion
-    }
-    lappend lines "vx$row x$row 0 pwl($points)"
+    lappend lines [row_stimulus::source_line $row $order $period]
 }
 
 set channel [open [file join [file dirname [info script]] include inl_stimulus.sp] w]

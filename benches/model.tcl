@@ -1,6 +1,7 @@
 set root [pwd]
 source [file join $root benches trim.tcl]
 source [file join $root benches model_parameters.tcl]
+source [file join $root benches row_stimulus.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
     if {![info exists ::env($name)]} {
@@ -89,21 +90,7 @@ proc write_record {name order} {
     # weights written to one, then the rows changed 12 ns into each reset
     lappend lines "vwl_all wl_all 0 pwl(0 0 2n 0 2.2n {vdd} 10n {vdd} 10.2n 0)"
     for {set row 0} {$row < 16} {incr row} {
-        set level 0
-        set points "0 0"
-        set conversion 0
-        foreach count $order {
-            set high [expr {$count > $row}]
-            if {$high != $level} {
-                set start [expr {$conversion * 100 + 12}]
-                set from [expr {$level ? "{vdd}" : "0"}]
-                set to [expr {$high ? "{vdd}" : "0"}]
-                append points " ${start}n $from ${start}.2n $to"
-                set level $high
-            }
-            incr conversion
-        }
-        lappend lines "vx$row x$row 0 pwl($points)"
+        lappend lines [row_stimulus::source_line $row $order 100]
     }
     lappend lines "vlow low 0 0" "vtrimhigh trimhigh 0 {vdd}" "vthlo vth_lo 0 0.5" "vthhi vth_hi 0 0.5" \
         "vclk clk 0 pulse({vdd} 0 45n 0.2n 0.2n 54.8n 100n)"

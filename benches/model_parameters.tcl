@@ -16,15 +16,20 @@ proc model_parameters::number {value} {
     return $value
 }
 
-# row step: one row's charge into a held summing node over Cf
-proc model_parameters::row_step_mv {charge_fc feedback_ff} {
-    variable nominal_row_step_mv
+# output step of a charge into Cf
+proc model_parameters::charge_step_mv {charge_fc feedback_ff} {
     number $charge_fc
     number $feedback_ff
     if {$feedback_ff <= 0} {
         error "feedback capacitance must be positive, got $feedback_ff fF"
     }
-    set step [expr {1000.0 * $charge_fc / $feedback_ff}]
+    return [expr {1000.0 * $charge_fc / $feedback_ff}]
+}
+
+# row step: one row's charge into a held summing node over Cf
+proc model_parameters::row_step_mv {charge_fc feedback_ff} {
+    variable nominal_row_step_mv
+    set step [charge_step_mv $charge_fc $feedback_ff]
     if {$step < 0.5 * $nominal_row_step_mv || $step > 2.0 * $nominal_row_step_mv} {
         error [format "row step %.4f mV is outside half to twice %.1f mV" $step $nominal_row_step_mv]
     }
@@ -34,12 +39,7 @@ proc model_parameters::row_step_mv {charge_fc feedback_ff} {
 # a row whose weight is zero couples only through its floating plate
 proc model_parameters::zero_row_step_mv {charge_fc feedback_ff} {
     variable nominal_row_step_mv
-    number $charge_fc
-    number $feedback_ff
-    if {$feedback_ff <= 0} {
-        error "feedback capacitance must be positive, got $feedback_ff fF"
-    }
-    set step [expr {1000.0 * $charge_fc / $feedback_ff}]
+    set step [charge_step_mv $charge_fc $feedback_ff]
     if {abs($step) > 0.1 * $nominal_row_step_mv} {
         error [format "zero-weight step %.4f mV is over a tenth of %.1f mV" $step $nominal_row_step_mv]
     }
