@@ -213,3 +213,9 @@ Memory share from the reset residue
 Reset of the sequencer while clk is high
    Cause: rst_n cleared every flop of the sequencer at once, so a tester reset while clk was high dropped test inside the clk-high phase, where the column's toggle rule does not allow it to change. Output latches open while clk is low were tried first: the stock flow mapped them to sg13g2_dllrq_1 and routed them cleanly, but a flop launched at the fall into a latch that opens at the same fall always borrows time, so OpenSTA read 0 ns of setup slack at both corners and hid the real margin. Fix: test, pattern, thr_sel and wl_all come from falling-edge flops with no asynchronous reset, cleared at the clk fall by the reset that is released through two flops. The tester's outputs thr_req, thr_pattern, done and pass still clear at once. The sequencer bench asserts resets 10 ns into clk high during the write, the half pattern and the full-scale strobe, and finds the column controls unchanged until the fall and cleared after it. The old sequencer fails six of its checks. The Icarus reset test counts unknown bits and, since this change, bits off their expected values.
 
+Output error read as a wrong unit
+   Cause: with 66 dB of gain the random-pattern output error fell to 0.307 mV, and the sign-off judged that a figure so far under its 15 mV limit was not printed in mV, so the clean-clone CI run of commit 65c73cf failed the mac_typical row. Fix: the column and column_random benches list worst_error_mv as printed, as the settling and INL benches do for theirs (clean-clone CI run of commit bbcf315: 0.31 mV, met).
+
+Two ways of holding the rows low
+   Cause: switch_charge grounded the rows' row-phase input for its zero conversion, while reset_recharge held the row inputs low with the row phase running, as a zero conversion of the column does, so the model took its offset and its memory after two kinds of zero conversion. Fix: the three integrator benches (switch_charge, integrator_step, reset_recharge) take the phase generator, the weights and the fixture from one include, and a zero conversion holds the row inputs low in each. The model's parameters at typical did not move at the printed precision (model run of 2026-12-26 on commit 0014fe8 against the sign-off run of bbcf315).
+
