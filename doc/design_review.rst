@@ -390,7 +390,7 @@ The column with its drawn core, model, sequencer and datasheet was run again in 
      - The CI run took about 13,000 CPU-seconds, near 108 minutes on a 2-core machine against a 120-minute limit.
      - moderate
      - The periods of every bench are counted and what no figure used is cut: the warm-up conversions, the settling bench's 240 ns after the sampling instant, the model's split sweep, the model fault's four extra corners, the latch benches' idle time. A 12-device row driver and a pmos-only trim tree take 254 devices out of the column, and most benches use reltol 3e-4, which moved no figure that was compared by more than 0.3 mV or 0.3 ns (design notes, 'Solver tolerance' and 'Sign-off run time').
-     - Clean-clone CI runs: 8307 CPU-seconds (commit d71ea07), 4983 (commit 05160ff), 6507 (commit bbcf315, with the block benches of the model) and 6344 (commit e8196bf, 895 s of wall time on 8 cores) by bash's ``times``.
+     - Clean-clone CI runs: 8307 CPU-seconds (commit d71ea07), 4983 (commit 05160ff), 6507 (commit bbcf315, with the block benches of the model) 6344 (commit e8196bf) and 5825 (commit 16576ac, 825 s of wall time on 8 cores) by bash's ``times``.
 
 Review of the benches
 ---------------------

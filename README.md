@@ -94,7 +94,7 @@ By design the trim reaches -8.0 mV at code 0 and +7.5 mV at code 31 in nominal s
 
 The verdict of the column's run is SIGNOFF PASS. signoff/pending holds one row, the multi-column macro that shares the replica bias, which is not built yet. The four planted faults are caught: the short S_cmp nmos by the phase margin at slow_cold (54.55 deg), one row wired to its neighbour's input by the model agreement at typical (30.06 mV, with every block parameter unchanged), the sequencer expecting the wrong value against the low threshold by its bench (24 failed checks), and the moved drain of the input pair by LVS of the drawn core.
 
-The whole CI run (`.ci/run`, a clean clone of commit e8196bf beside the shared documents, with an empty HOME, on 8 cores on 2026-12-26, with a wrapper around ngspice on the PATH that logged each run's CPU time) took 14 min 55 s (895 s) of wall time and 6344 CPU-seconds (1.76 CPU-hours: 6282.4 s user and 61.6 s system of its children, as bash's `times` at the end of .ci/run printed them), against a budget of 2.5 CPU-hours (9,000 CPU-seconds) for a machine with 2 cores. Its verdicts were SIGNOFF PASS on both configurations, with the lock compared, and every figure equal to the run of commit bbcf315 above, whose benches differ only in how two Tcl scripts type out the same stimulus (935 s and 6507 CPU-seconds). The run of commit 65c73cf, whose benches differ only in taking the column benches' output error as printed, took 831 s and 5804 CPU-seconds and failed on that one row, whose 0.307 mV the sign-off read as a wrong unit. Earlier clean-clone runs took 4983 CPU-seconds (commit 05160ff), 8307 (d71ea07) and 9638 (bbad3d9, on another machine), so the CPU time of one set of benches differs widely between runs, and the budget is kept with that spread in mind. Each bench's share is in doc/design_notes.rst ('Sign-off run time').
+The whole CI run (`.ci/run`, a clean clone of commit 16576ac beside the shared documents, with an empty HOME, on 8 cores on 2026-12-26, with a wrapper around ngspice on the PATH that logged each run's CPU time) took 13 min 45 s (825 s) of wall time and 5825 CPU-seconds (1.62 CPU-hours: 5768.5 s user and 56.2 s system of its children, as bash's `times` at the end of .ci/run printed them), against a budget of 2.5 CPU-hours (9,000 CPU-seconds) for a machine with 2 cores. Its verdicts were SIGNOFF PASS on both configurations, with the lock compared, and every figure equal to the run of commit bbcf315 above, whose benches differ only in how the Tcl scripts and the integrator benches type out the same stimulus (935 s and 6507 CPU-seconds). The run of commit e8196bf between them took 895 s and 6344 CPU-seconds with the same figures. The run of commit 65c73cf, whose benches differ only in taking the column benches' output error as printed, took 831 s and 5804 CPU-seconds and failed on that one row, whose 0.307 mV the sign-off read as a wrong unit. Earlier clean-clone runs took 4983 CPU-seconds (commit 05160ff), 8307 (d71ea07) and 9638 (bbad3d9, on another machine), so the CPU time of one set of benches differs widely between runs, and the budget is kept with that spread in mind. Each bench's share is in doc/design_notes.rst ('Sign-off run time').
 
 ## Getting started
 
