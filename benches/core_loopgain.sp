@@ -7,8 +7,6 @@ op-amp core loop gain in the compute phase
 .include circuits/nor2.sp
 .include circuits/switch.sp
 .include circuits/feedback_cap.sp
-.include circuits/weight_cell.sp
-.include circuits/row_driver.sp
 .include circuits/trim_ladder.sp
 .include circuits/strongarm_latch.sp
 

@@ -1,4 +1,4 @@
-.subckt feedback_cap sum top
+.subckt feedback_cap sum top vss
 * twenty units of the row capacitor, so the step per row is exactly one twentieth of vref
 xu1 sum top cap_cmim w=3.6u l=3.6u
 xu2 sum top cap_cmim w=3.6u l=3.6u

@@ -9,7 +9,7 @@ xpre vtrim out pre pre_b vdd vss switch wn=1u lnmos=0.13u wp=16u lp=0.13u
 * compute switch inside the loop, long nmos under 3 kohm up to 0.82 V
 xcmp amp_load out cmp cmp_b vdd vss switch wn=8u lnmos=1u wp=8u lp=0.13u
 
-xcf sum out feedback_cap
+xcf sum out vss feedback_cap
 
 * estimated wire loads of the undrawn integrator nets
 cwire_sum sum vss 15f

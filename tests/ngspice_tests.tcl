@@ -85,7 +85,10 @@ set cases {
     open_loop_saturating.sp gain_high_db absent 0
     row_charge_known.sp row_charge_one_fc 12.0 0.01
     row_charge_known.sp row_charge_zero_fc 0.2 0.01
+    row_charge_known.sp row_charge_ratio 1.0 0.001
+    row_charge_large_unit.sp row_charge_ratio 0.8333 0.001
     row_charge_lost_write.sp row_charge_one_fc absent 0
+    row_charge_lost_write.sp row_charge_ratio absent 0
     row_charge_lost_write.sp row_charge_zero_fc 0.2 0.01
     capacitance_known.sp feedback_capacitance_ff 408 0.01
     capacitance_known.sp unit_capacitance_ff 20 0.01

@@ -90,17 +90,18 @@ rbl bl mid 20k
 rblb blb mid 20k
 
 * row driver, x and row and test from the count, pattern from pat_lo
+* The row's word line stays low, and its unit sits on a held summing node.
 vvref vref_source 0 {vref}
 rvref vref_source vref 20
-xrow din wl_all pat_lo we rx vref vdd 0 row_driver
-crx rx 0 25f
+vsum sum 0 0.3
+xrow sum din wl_all pat_lo we 0 bl blb vref vdd 0 column_row
 
 .option method=gear reltol=1e-4
 
 .control
-save v(vdd) v(vref) v(vth) v(din_out) v(we_out) v(pat_lo) v(pat_hi) v(bl) v(blb) v(rx) v(din_source) v(we_source) v(wl_all_source) v(pattern0_source) v(pattern1_source) v(vth_lo_source) v(vth_hi_source) v(wl0_source) v(wl1_source) v(wl2_source) v(wl3_source) v(wl4_source) v(wl5_source) v(wl6_source) v(wl7_source) v(wl8_source) v(wl9_source) v(wl10_source) v(wl11_source) v(wl12_source) v(wl13_source) v(wl14_source) v(wl15_source) v(wl_out0) v(wl_out1) v(wl_out2) v(wl_out3) v(wl_out4) v(wl_out5) v(wl_out6) v(wl_out7) v(wl_out8) v(wl_out9) v(wl_out10) v(wl_out11) v(wl_out12) v(wl_out13) v(wl_out14) v(wl_out15)
+save v(vdd) v(vref) v(vth) v(din_out) v(we_out) v(pat_lo) v(pat_hi) v(bl) v(blb) v(xrow.rx) v(din_source) v(we_source) v(wl_all_source) v(pattern0_source) v(pattern1_source) v(vth_lo_source) v(vth_hi_source) v(wl0_source) v(wl1_source) v(wl2_source) v(wl3_source) v(wl4_source) v(wl5_source) v(wl6_source) v(wl7_source) v(wl8_source) v(wl9_source) v(wl10_source) v(wl11_source) v(wl12_source) v(wl13_source) v(wl14_source) v(wl15_source) v(wl_out0) v(wl_out1) v(wl_out2) v(wl_out3) v(wl_out4) v(wl_out5) v(wl_out6) v(wl_out7) v(wl_out8) v(wl_out9) v(wl_out10) v(wl_out11) v(wl_out12) v(wl_out13) v(wl_out14) v(wl_out15)
 tran 20p 194n
-linearize v(vdd) v(vref) v(vth) v(din_out) v(we_out) v(pat_lo) v(pat_hi) v(bl) v(blb) v(rx) v(din_source) v(we_source) v(wl_all_source) v(pattern0_source) v(pattern1_source) v(vth_lo_source) v(vth_hi_source) v(wl0_source) v(wl1_source) v(wl2_source) v(wl3_source) v(wl4_source) v(wl5_source) v(wl6_source) v(wl7_source) v(wl8_source) v(wl9_source) v(wl10_source) v(wl11_source) v(wl12_source) v(wl13_source) v(wl14_source) v(wl15_source) v(wl_out0) v(wl_out1) v(wl_out2) v(wl_out3) v(wl_out4) v(wl_out5) v(wl_out6) v(wl_out7) v(wl_out8) v(wl_out9) v(wl_out10) v(wl_out11) v(wl_out12) v(wl_out13) v(wl_out14) v(wl_out15)
+linearize v(vdd) v(vref) v(vth) v(din_out) v(we_out) v(pat_lo) v(pat_hi) v(bl) v(blb) v(xrow.rx) v(din_source) v(we_source) v(wl_all_source) v(pattern0_source) v(pattern1_source) v(vth_lo_source) v(vth_hi_source) v(wl0_source) v(wl1_source) v(wl2_source) v(wl3_source) v(wl4_source) v(wl5_source) v(wl6_source) v(wl7_source) v(wl8_source) v(wl9_source) v(wl10_source) v(wl11_source) v(wl12_source) v(wl13_source) v(wl14_source) v(wl15_source) v(wl_out0) v(wl_out1) v(wl_out2) v(wl_out3) v(wl_out4) v(wl_out5) v(wl_out6) v(wl_out7) v(wl_out8) v(wl_out9) v(wl_out10) v(wl_out11) v(wl_out12) v(wl_out13) v(wl_out14) v(wl_out15)
 let vsup = v(vdd)[0]
 let vr = v(vref)[0]
 let half = vsup/2
@@ -157,7 +158,7 @@ while k lt 32
 
   * row driver
   let rx_expected = vr*(bit_we and ((bit_wl_all and expect_pat_lo) or (not bit_wl_all and bit_din)))
-  let row_wrong = row_wrong + (abs(v(rx)[idx] - rx_expected) gt 0.1*vr)
+  let row_wrong = row_wrong + (abs(v(xrow.rx)[idx] - rx_expected) gt 0.1*vr)
   let k = k + 1
 end
 let vth_select_error_mv = vth_error*1e3

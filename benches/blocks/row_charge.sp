@@ -1,6 +1,11 @@
 charge that one row delivers into a held summing node, after a write of each value
 .option method=gear reltol=1e-4
 .include circuits/column_row.sp
+.include circuits/phase_generator.sp
+.include circuits/write_driver.sp
+.include circuits/inv.sp
+.include circuits/nand2.sp
+.include circuits/nor2.sp
 .include benches/include/bench_sources.sp
 .csparam supply = {vdd}
 xsrc vdd vref vcm vrst_hi vrst_lo ibias bench_sources
@@ -36,6 +41,10 @@ vlow low 0 0
 chold sum vcm 1n
 rhold sum vcm 1g
 xrow sum x low low row wl bl blb vref vdd 0 column_row
+
+* a kit unit, whose value at this corner is the reference for the row's charge
+.csparam reference_level = {vref}
+xunit_reference 0 0 cap_cmim w=3.6u l=3.6u
 
 .include benches/include/row_charge_measure.sp
 .end

@@ -36,6 +36,13 @@ end
 if one_plate gt 0.5
   echo "row_charge_one_fc = $&one_fc"
 end
+
+* against a kit unit at the reference level, the unit's value read after the run
+let unit_reference_fc = @c.xunit_reference.c1[capacitance]*reference_level*1e15
+if one_plate gt 0.5 & unit_reference_fc gt 1
+  let row_charge_ratio = one_fc/unit_reference_fc
+  echo "row_charge_ratio = $&row_charge_ratio"
+end
 if zero_plate lt 0.1
   echo "row_charge_zero_fc = $&zero_fc"
 end

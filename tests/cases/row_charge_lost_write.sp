@@ -12,5 +12,12 @@ rtie tie 0 1k
 .ends plate_source
 xrow tie plate_source
 
+* reference unit
+.csparam reference_level = 0.6
+.subckt reference_unit top bottom capacitance=20f
+c1 top bottom {capacitance}
+.ends reference_unit
+xunit_reference 0 0 reference_unit capacitance=20f
+
 .include benches/include/row_charge_measure.sp
 .end
