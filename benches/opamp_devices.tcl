@@ -2,8 +2,8 @@ package provide opamp_devices 1.0
 
 namespace eval opamp_devices {}
 
-# device lines of one subcircuit, continuation lines joined
-proc opamp_devices::read_subckt {path name} {
+# element lines of one subcircuit whose names start with kind, continuation lines joined
+proc opamp_devices::read_subckt {path name {kind x}} {
     if {![file readable $path]} {
         error "no netlist at $path"
     }
@@ -37,7 +37,7 @@ proc opamp_devices::read_subckt {path name} {
             set inside 0
             continue
         }
-        if {[string match x* [lindex $words 0]]} {
+        if {[string match $kind* [lindex $words 0]]} {
             lappend devices $words
         }
     }

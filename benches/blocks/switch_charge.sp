@@ -14,15 +14,23 @@ vclk clk_source 0 pulse({vdd} 0 45n 0.2n 0.2n 54.8n 100n)
 * calibration charge, off in the first run
 ical 0 sum pulse(0 0 0 20p 20p 1n 1)
 
+* a second Cf and a kit unit between held plates, whose ac currents give Cf at this corner
+vsum probe_sum 0 dc {vcm}
+vtop probe_top 0 dc 0.8 ac 1
+xcf_probe probe_sum probe_top 0 feedback_cap
+vunit_sum probe_unit_sum 0 dc {vcm}
+vplate probe_plate 0 dc 0 ac 1
+xunit_probe probe_unit_sum probe_plate cap_cmim w=3.6u l=3.6u
+
 .control
-save sum out rst pre cmp
+save sum out rst pre cmp i(vsum) i(vunit_sum)
+ac lin 1 1meg 1meg
+.include benches/include/capacitance_measure.sp
+set probe_ff = "$&feedback_capacitance_ff"
 tran 0.5n 200n
 
-* Cf from the kit's value of one of its twenty units at this corner
-* The instance reads 0 until a run has set up the circuit, so it is taken after the first one.
-let feedback_capacitance = 20*@c.xfixture.xint.xcf.xu1.c1[capacitance]
-let feedback_capacitance_ff = feedback_capacitance*1e15
-echo "feedback_capacitance_ff = $&feedback_capacitance_ff"
+* Cf carried into the transient's plot
+let feedback_capacitance = $probe_ff*1e-15
 
 .include benches/include/charge_measure.sp
 .endc
