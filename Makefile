@@ -15,17 +15,20 @@ unit:
 	tclsh tests/all.tcl
 	tclsh tests/ngspice_tests.tcl
 
-# the drawn op-amp core, built from its script and never committed
+# the drawn blocks, built from their scripts and never committed
 layout:
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/opamp.py
+	$(PYTHON_EXE) layout/feedback_cap.py
 
 # the own measurement of LU.b and the wide-metal spacing rules
 rules: layout
 	$(PYTHON_EXE) layout/rule_check.py build/gds/opamp.gds
+	$(PYTHON_EXE) layout/rule_check.py build/gds/feedback_cap.gds
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/opamp.gds doc/opamp_layout.png
+	$(PYTHON_EXE) layout/picture.py build/gds/feedback_cap.gds doc/feedback_cap_layout.png
 
 # the model and the sequencer read cleanly before any bench builds them
 logic:

@@ -41,30 +41,39 @@ proc sum_coupling::to_nets {path cell} {
     return $couplings
 }
 
-# largest coupling to a net outside quiet, and the whole wiring capacitance of sum
-proc sum_coupling::figures {couplings quiet} {
+# coupling to the signal net, the rest of the summing node's wiring, and the largest switching coupling
+proc sum_coupling::figures {couplings signal quiet} {
+    set signal_coupling 0.0
+    set parasitic 0.0
     set worst 0.0
     set worst_net ""
-    set total 0.0
     dict for {net value} $couplings {
-        set total [expr {$total + $value}]
+        if {$net eq $signal} {
+            set signal_coupling $value
+            continue
+        }
+        set parasitic [expr {$parasitic + $value}]
         if {$net ni $quiet && $value > $worst} {
             set worst $value
             set worst_net $net
         }
     }
-    list $worst $worst_net $total
+    list $signal_coupling $parasitic $worst $worst_net
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] < 1 || ![info exists ::env(SIGNOFF_NETLIST)]} {
-        puts stderr "usage: SIGNOFF_NETLIST=netlist tclsh benches/sum_coupling.tcl cell quiet_net ..."
+    if {[llength $argv] < 2 || ![info exists ::env(SIGNOFF_NETLIST)]} {
+        puts stderr "usage: SIGNOFF_NETLIST=netlist tclsh benches/sum_coupling.tcl cell signal_net quiet_net ..."
         exit 2
     }
-    set quiet [lrange $argv 1 end]
+    lassign $argv cell signal
+    set quiet [lrange $argv 2 end]
     if {[catch {
-        set couplings [sum_coupling::to_nets $::env(SIGNOFF_NETLIST) [lindex $argv 0]]
-        lassign [sum_coupling::figures $couplings $quiet] worst worst_net total
+        set couplings [sum_coupling::to_nets $::env(SIGNOFF_NETLIST) $cell]
+        if {![dict exists $couplings $signal]} {
+            error "no wiring capacitance from sum to $signal in $cell"
+        }
+        lassign [sum_coupling::figures $couplings $signal $quiet] signal_coupling parasitic worst worst_net
     } message]} {
         puts stderr "sum_coupling: $message"
         exit 1
@@ -75,6 +84,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {$worst_net ne ""} {
         puts "largest switching coupling on net $worst_net"
     }
+    puts [format "sum_signal_coupling_ff = %.5g" $signal_coupling]
+    puts [format "sum_parasitic_ff = %.5g" $parasitic]
     puts [format "sum_switching_coupling_ff = %.5g" $worst]
-    puts [format "sum_wiring_ff = %.5g" $total]
 }
