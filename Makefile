@@ -19,15 +19,18 @@ unit:
 layout:
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/opamp.py
+	$(PYTHON_EXE) layout/column_row.py
 	$(PYTHON_EXE) layout/feedback_cap.py
 
 # the own measurement of LU.b and the wide-metal spacing rules
 rules: layout
 	$(PYTHON_EXE) layout/rule_check.py build/gds/opamp.gds
+	$(PYTHON_EXE) layout/rule_check.py build/gds/column_row.gds
 	$(PYTHON_EXE) layout/rule_check.py build/gds/feedback_cap.gds
 
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/gds/opamp.gds doc/opamp_layout.png
+	$(PYTHON_EXE) layout/picture.py build/gds/column_row.gds doc/column_row_layout.png
 	$(PYTHON_EXE) layout/picture.py build/gds/feedback_cap.gds doc/feedback_cap_layout.png
 
 # the model and the sequencer read cleanly before any bench builds them

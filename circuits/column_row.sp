@@ -41,9 +41,4 @@ xgate_n rx q plate vss sg13_lv_nmos w=0.3u l=0.13u
 * unit capacitor
 * top plate on the summing node, so the bottom plate's substrate parasitic sits on a driven net
 xunit sum plate cap_cmim w=3.6u l=3.6u
-
-* estimated wire loads, removed once the row is drawn
-cwire_rx rx vss 5f
-cwire_plate plate vss 2f
-cwire_wl wl vss 10f
 .ends column_row
