@@ -44,6 +44,10 @@ BIT_TRACK = 2.44
 TEST_X = 1.75
 VREF_X = 15.14
 
+# end of the drive_b run under the unit's bottom plate, set from the extraction so that
+# drive_b couples to the plate about half as much as rx does
+NEUTRALISER_END = 22.8
+
 CUT = 0.19
 LINE = 0.2
 PAD = 0.38
@@ -271,7 +275,7 @@ def output_stage(drive_left):
     along("Metal2", VREF_X, 0.0, PITCH)
     stack(VREF_X, sum(TOP_RAIL) / 2, 1, 2)
     rect("NWell", out_p.x - 0.31, PMOS_Y - 0.31, tie + 0.74, PMOS_Y + 1.31)
-    return out_p.strip(1)
+    return out_p.strip(1), join_x
 
 
 def plate_gate(rx_left):
@@ -308,6 +312,14 @@ def plate_gate(rx_left):
     stack(qb_x, QB_TRACK, 2, 3)
     gate_n.pad(0, Q_TRACK)
     return qb_x, gate_n.gate(0)
+
+
+def neutraliser(drive_x):
+    """drive_b on Metal4 out under the unit's bottom plate"""
+    # drive_b falls from vdd as rx rises to vref, so this overlap returns the charge that rx pushes
+    # onto the floating plate of a zero weight.
+    stack(drive_x, DRIVE_TRACK, 3, 4)
+    across("Metal4", drive_x, NEUTRALISER_END, DRIVE_TRACK)
 
 
 def cell(qb_left, q_left):
@@ -368,8 +380,9 @@ def cell(qb_left, q_left):
 # driver and cell
 pattern_x, bit_x, bit_y = input_select()
 drive_left, row_x, well_a_right = row_gate(bit_x, bit_y)
-rx_left = output_stage(drive_left)
+rx_left, drive_x = output_stage(drive_left)
 qb_left, q_left = plate_gate(rx_left)
+neutraliser(drive_x)
 bl_x, blb_x, vdd_x, vss_x, well_c_right = cell(qb_left, q_left)
 
 # vdd wells and their ties, rails joined over the vref well on Metal3
