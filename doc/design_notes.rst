@@ -106,6 +106,15 @@ Sign-off run time
 
    Against the run before the d71ea07 one (28 min 21 s on 8 cores, and about 13,000 CPU-seconds as the review estimated it) the warm-up conversions are gone, the settling bench stops at the sampling instant instead of 340 ns, the power bench averages one period, the model's sweep is one run, the model fault is judged at typical alone, the latch_trip bench strobes at 5 ns, brackets plus and minus 16 mV and takes 0.2 ns steps, the latch_window bench strobes every 60 ns with the threshold_select cell alone, latch_window and column_slice take 1 ns steps, the row driver and the trim tree have 254 fewer devices, and most benches use the tolerance of 'Solver tolerance'. Since then the settling bench holds its compute phase to 200 ns, latch_trip reads its decision 20 ns after the strobe and ends each run at 26 ns, which left every trip point of 16 seeds at slow_cold and at fast_hot unchanged (runs of 2026-12-26), and the column bench ends at 1.53 us, just after its last decision is read. A largest step of 0.5 ns in latch_trip stopped one seed at fast_hot with a time step too small, so it keeps 0.2 ns.
 
+The row as one drawn leaf block
+   The row was a parent of weight_cell and row_driver, which the sign-off lists as leaf cells, so a drawn row would have hidden them. circuits/column_row.sp now holds the row's 20 devices and its unit in one flat subcircuit, and weight_cell.sp and row_driver.sp are gone. layout/column_row.py draws it as one cell of 26.13 by 5.10 um (133.3 um2), the pitch being the unit's 4.8 um Metal5 plate and the 0.24 um space to the next. From left to right the row holds the driver in a vdd well, the output pmos in its own well on vref, and the cell's pmos under the unit. test, pattern_bit, row, vref, bl, vdd, vss and blb run through on Metal2 and sum on TopMetal1 over the unit, so rows stack by abutment with no mirroring, and x and wl enter from the left on Metal3. The clocked lines stay at least 17 um from sum. A stack of sixteen rows passed the kit's DRC with no error and matched sixteen instances in LVS (336 devices and 41 ports), in a check run by hand outside CI. In the column, pattern_bit carries pat_lo in rows 0 to 7 and pat_hi in rows 8 to 15, so the column's own layout must break the line between rows 7 and 8.
+
+Cf drawn with dummies
+   layout/feedback_cap.py draws the twenty units in a 4 by 5 array inside a ring of 22 dummy units, all at a 5.3 um pitch, so every active unit has the same neighbours. The 0.5 um between the top and vss Metal5 is about twice the wide-metal space and halved their coupling against the smallest pitch (10.5 fF against 19.2 fF). The summing-node plates are the units' top plates (TopMetal1), the side that the rows use, and are joined by one TopMetal2 line a column of units, because TopMetal1 straps gave 7.5 fF of sum-to-top coupling against 5.1 fF. The bottom plates are bridged only at the outer edges of each column of units, since a full Metal5 fill added about 0.4 fF to Cf. The dummies have both plates on vss, which LVS drops as shorted devices, so feedback_cap gained a vss pin. The array is 32.98 by 41.64 um (1373.3 um2).
+
+Plate edges of the unit
+   The extracted unit's top plate also couples to the edge of its own bottom plate, 0.144 fF beyond the kit's model of a lone unit, and any TopMetal1 connection to the top plate crosses the 0.6 um Metal5 margin that MIM.c sets. The first bounds of the row's and Cf's ratio rows (0.99 to 1.01 against kit units, and Cf at most 440 fF) were written before either block was drawn and left no room for that edge, which bare units alone exceed at fast_hot. Both ratio rows were restated before any landing as 1.00 to 1.02, and Cf's bound as 449 fF, and since the step of a row rests on the ratio of the two, which carry the same edges, a row of the column holds the model's row step, the extracted row's charge over the extracted Cf, to 30 mV within 1 %. The drawn row delivers 1.39 to 1.71 % more than a kit unit at 0.6 V and Cf is 1.15 to 1.40 % above twenty units, so the row step is 30.09 to 30.10 mV.
+
 Switch parameter names
    The switch cell's NMOS length is the parameter lnmos, because ngspice reads ln as its logarithm function and stops on l={ln}.
 
@@ -219,3 +228,17 @@ Output error read as a wrong unit
 Two ways of holding the rows low
    Cause: switch_charge grounded the rows' row-phase input for its zero conversion, while reset_recharge held the row inputs low with the row phase running, as a zero conversion of the column does, so the model took its offset and its memory after two kinds of zero conversion. Fix: the three integrator benches (switch_charge, integrator_step, reset_recharge) take the phase generator, the weights and the fixture from one include, and a zero conversion holds the row inputs low in each. The model's parameters at typical did not move at the printed precision (model run of 2026-12-26 on commit 0014fe8 against the sign-off run of bbcf315).
 
+Zero-weight row moved by its own plate gate
+   Cause: with a weight of zero both plate-gate devices are off and the plate floats near 0 V, and in the drawn row rx couples to plate by 0.342 fF, mostly between the source and drain strips of the 3u pmos of the gate. A zero-weight row with its input high then delivered 0.169 to 0.187 fC over the five corners, against 0.007 fC in the schematic, and the column bench read up to 4.47 mV low at typical in the conversions where rows of weight zero have their inputs high (row_charge and column runs of 2026-12-26, extracted row). A first drawing with the pmos upright in three fingers, rx and plate strips interleaved, gave 0.51 fF and 0.259 fC. Fix: the pmos is drawn as one finger turned on its side (0.34 fF), and a 0.2 um Metal4 line from drive_b, which falls from vdd exactly when rx rises to vref, ends 1.6 um under the unit's bottom plate and couples 0.180 fF to it, so the two charges cancel on a floating plate. The zero-weight charge is -0.0065 to +0.0114 fC at the five corners and 0.026 fC at ff, 1.08 V and 85 C, where the smaller supply swing cancels less (row_charge runs of 2026-12-26, extracted row). The line moves a weight-one plate too, but the gate holds that plate on rx. It adds 0.0057 fF from sum to drive_b and shields qb's track from sum (0.0068 to 0.0032 fF).
+
+Design rules met in drawing the row
+   Cause: the first drawing of the row hit Cnt.g, Cnt.d and M1.c1 where poly and Metal1 gate bars ended at the last gate, so the end contacts stood out of them, Gat.b where 0.15 um poly stubs met 0.30 um pads, M1.b between a pad and the bit via pad, and M2.b where two via pads 0.37 um apart left a notch, and LVS refused the three estimated wire loads as ideal capacitors. Fix: the gate bars run 0.15 um (poly) and 0.13 um (Metal1) past the end gates, the stubs are as tall as the pads, the bit and x tracks moved, and the wire loads left the row's schematic. A displacement written as db.DTrans(x, y) with integer arguments is read by KLayout as a rotation code, so the script places with DVector.
+
+Stray bottom plate in a wider Cf
+   Cause: at a 6.0 um pitch the Via4 cuts of Cf's top exit fell off their Metal4 strap, and LVS found a bottom-plate net of its own. Fix: the strap is sized from the Metal5 edges of the units it joins, and the array keeps a 5.3 um pitch.
+
+Cf read by instance in switch_charge
+   Cause: switch_charge read Cf as twenty times the capacitance of one unit by its instance path in the integrator, which an extracted array renames. Fix: the bench carries a second Cf and a kit unit between held plates and reads them with the same ac measurement as the feedback_cap bench, before its transient. At typical it reads 400.32 fF on the schematic as the instance did.
+
+Kit xschem setup under another kit
+   Cause: the machine sets PDK to another kit, and the kit's xschemrc takes its own folder from PDK, so xschem in batch mode stopped when the rc file sourced a folder of the wrong kit. xschem also exits with status 10 when its own electrical rule check finds an undriven input. Fix: the symbol test runs xschem with PDK=ihp-sg13g2, HOME inside its own build folder and XSCHEM_USER_LIBRARY_PATH on xschem/, and labels each pin of its schematic with ipin, opin or iopin by the pin's direction.

@@ -42,7 +42,6 @@ BIT_TRACK = 2.44
 
 # vertical through lines (Metal2 centres)
 TEST_X = 1.75
-VREF_X = 15.14
 
 # end of the drive_b run under the unit's bottom plate, set from the extraction so that
 # drive_b couples to the plate about half as much as rx does
@@ -100,6 +99,13 @@ def pcell(name, params, x, y):
     return cell
 
 
+def rows(cell, name, turn):
+    """y of every distinct row of a layer in a turned cell"""
+    shapes = db.Region(cell.begin_shapes_rec(layer[name]))
+    boxes = [polygon.bbox().to_dtype(layout.dbu).transformed(turn) for polygon in shapes.each()]
+    return sorted({round(box.center().y, 3) for box in boxes})
+
+
 def centres(cell, name, x):
     """x of every distinct column of a layer in a placed cell"""
     shapes = db.Region(cell.begin_shapes_rec(layer[name]))
@@ -144,15 +150,38 @@ class Mos:
         stack(self.strips[i], y, 1, upper)
 
 
-def bar(device, fingers, y):
-    """poly bar joining gates on the channel side, a contact on each gate and Metal1 over them"""
-    left, right = device.gate(min(fingers)), device.gate(max(fingers))
-    for i in fingers:
-        device.poly_to(i, y)
-    rect("GatPoly", left - 0.15, y - 0.15, right + 0.15, y + 0.15)
-    for i in fingers:
-        square("Cont", device.gate(i), y, 0.16)
-    rect("Metal1", left - 0.13, y - 0.08, right + 0.13, y + 0.08)
+class Turned:
+    """an SG13_dev transistor turned so that its width runs along the row, strips and gates read back as y"""
+
+    def __init__(self, kind, w, l, ng, right, y):
+        cell = layout.create_cell(kind, "SG13_dev", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": str(ng)})
+        turn = db.DTrans(db.DTrans.R90, db.DVector(right, y))
+        top.insert(db.DCellInstArray(cell.cell_index(), turn))
+        activ = db.Region(cell.begin_shapes_rec(layer["Activ"])).bbox().to_dtype(layout.dbu).transformed(turn)
+        self.l = l
+        self.left, self.right, self.bottom, self.top = activ.left, activ.right, activ.bottom, activ.top
+        self.strips, self.gates = rows(cell, "Cont", turn), rows(cell, "GatPoly", turn)
+
+    def strip(self, i):
+        return self.strips[i]
+
+    def gate(self, i):
+        return self.gates[i]
+
+    def pad(self, i, x):
+        """gate poly run out from the Activ end to a contact at x"""
+        edge = self.right if x > self.right else self.left
+        y = self.gates[i]
+        rect("GatPoly", edge, y - self.l / 2, x, y + self.l / 2)
+        poly_contact(x, y)
+
+    def to_rail(self, i, rail):
+        """the whole strip joined to a rail"""
+        y = self.strips[i]
+        rect("Metal1", self.left, y, self.right, rail[0] if rail[0] > y else rail[1])
+
+    def tap(self, i, x, upper=2):
+        stack(x, self.strips[i], 1, upper)
 
 
 def ntap(x):
@@ -209,84 +238,85 @@ def input_select():
 
 
 def row_gate(bit_x, bit_y):
-    """nand2 of bit and row in 1u fingers, gated bit, row, row, bit in both devices"""
-    nand_p = Mos("pmos", 4.0, 0.13, 4, 4.6, PMOS_Y)
-    nand_n = Mos("nmos", 4.0, 0.13, 4, 4.6, NMOS_Y)
-    for i in range(4):
-        rect("GatPoly", nand_p.gate(i) - 0.065, nand_n.top, nand_p.gate(i) + 0.065, nand_p.bottom)
+    """nand2 of bit and row, each device one 2u finger on its side"""
+    # A 2u finger stands taller than a tier, so both pairs lie along the row. The pmos pair shares its
+    # drive_b strip, and the nmos pair is the series stack with mid between its gates.
+    # left end clear of the pick devices' pSD, tops level with the upright pmos
+    left = 5.2
+    nand_p = Turned("pmos", 4.0, 0.13, 2, left + 2.0, PMOS_Y - 0.32)
+    nand_n = Turned("nmos", 4.0, 0.13, 2, left + 2.0, NMOS_Y)
 
-    # bit pads on the outer gates, one row pad between the inner ones
-    for i in (0, 3):
-        poly_contact(nand_p.gate(i), bit_y)
-    across("Metal1", bit_x, nand_p.gate(3), bit_y, 0.16)
-    row_x, row_y = nand_p.strip(2), PMOS_Y - 0.35
-    rect("GatPoly", nand_p.gate(1) - 0.065, row_y - 0.15, nand_p.gate(2) + 0.065, row_y + 0.15)
-    poly_contact(row_x, row_y)
-    stack(row_x, row_y, 1, 2)
+    # bit pads at the left end, row pads on the row line at the right end
+    bit_pad = left - 0.4
+    nand_p.pad(0, bit_pad)
+    nand_n.pad(1, bit_pad)
+    along("Metal1", bit_pad, nand_n.gate(1), nand_p.gate(0), 0.16)
+    across("Metal1", bit_x, bit_pad, bit_y, 0.16)
+    row_x = nand_p.right + 0.75
+    for device, i in ((nand_p, 1), (nand_n, 0)):
+        device.pad(i, row_x)
+        stack(row_x, device.gate(i), 1, 2)
 
-    # mid between the series devices
-    mid_y = NMOS_Y + 1.27
-    for i in (1, 3):
-        along("Metal1", nand_n.strip(i), nand_n.top - 0.1, mid_y, 0.16)
-    across("Metal1", nand_n.strip(1), nand_n.strip(3), mid_y, 0.16)
+    # drive_b from the middle pmos strip and the top nmos strip
+    drive_x = left + 1.0
+    nand_p.tap(1, drive_x)
+    nand_n.tap(2, drive_x)
+    # Drawn at pad width, because the via pads on the nmos strip and on the track leave a notch between them.
+    along("Metal2", drive_x, nand_n.strip(2), nand_p.strip(1), 0.29)
+    stack(drive_x, DRIVE_TRACK, 2, 3)
 
-    # drive_b from both devices onto its track
-    for device, strips, y in ((nand_p, (1, 3), PMOS_Y + 0.5), (nand_n, (0, 4), N_CENTRE)):
-        for i in strips:
-            device.tap(i, y)
-            along("Metal2", device.strip(i), y, DRIVE_TRACK)
-            stack(device.strip(i), DRIVE_TRACK, 2, 3)
-    for i in (0, 2, 4):
-        nand_p.to_rail(i, TOP_RAIL)
-    nand_n.to_rail(2, VSS_RAIL)
-    return nand_n.strip(0), row_x, nand_p.right
+    # vdd strips into the rail, the lower one round the right end
+    nand_p.to_rail(2, TOP_RAIL)
+    strap = nand_p.right + 0.3
+    across("Metal1", nand_p.right - 0.1, strap, nand_p.strip(0), 0.16)
+    along("Metal1", strap, nand_p.strip(0) - 0.08, TOP_RAIL[1], 0.16)
+    rect("Metal1", nand_p.right - 0.1, TOP_RAIL[0], strap + 0.08, TOP_RAIL[1])
+    nand_n.to_rail(0, VSS_RAIL)
+    return drive_x, row_x, nand_p.right
 
 
 def output_stage(drive_left):
-    """xout_p as eight 1u/0.2u fingers in the vref well, xout_n as two 1u fingers below"""
-    out_p = Mos("pmos", 8.0, 0.2, 8, 9.4, PMOS_Y)
-    out_n = Mos("nmos", 2.0, 0.13, 2, 9.4, NMOS_Y)
+    """xout_p as two 4u/0.2u fingers either side of rx in the vref well, xout_n as one 2u finger below"""
+    # 1.8 um of pwell from the vdd well (NW.b1), and the shared strip on the rx track
+    left = 9.7
+    out_p = Turned("pmos", 8.0, 0.2, 2, left + 4.0, RX_TRACK - 0.73)
+    out_n = Turned("nmos", 2.0, 0.13, 1, left + 2.0, NMOS_Y)
 
-    # drive_b bars on both, joined left of the devices
-    high, low = PMOS_Y - 0.3, NMOS_Y + 1.29
-    bar(out_p, range(8), high)
-    bar(out_n, range(2), low)
-    join_x = out_p.strip(0)
-    rect("Metal1", join_x - 0.08, low - 0.08, out_p.gate(0), low + 0.08)
-    rect("Metal1", join_x - 0.08, high - 0.08, out_p.gate(0), high + 0.08)
-    along("Metal1", join_x, low - 0.08, high + 0.08, 0.16)
-    stack(join_x, DRIVE_TRACK, 1, 3)
-    across("Metal3", drive_left, join_x, DRIVE_TRACK)
+    # drive_b pads at the left ends, joined on Metal1
+    drive_x = left - 0.4
+    for device, i in ((out_p, 0), (out_p, 1), (out_n, 0)):
+        device.pad(i, drive_x)
+    along("Metal1", drive_x, out_n.gate(0), out_p.gate(1), 0.16)
+    stack(drive_x, DRIVE_TRACK, 1, 3)
+    across("Metal3", drive_left, drive_x, DRIVE_TRACK)
 
-    # rx: odd strips of the pull-up, the middle strip of the pull-down
-    rx_x = (out_n.strip(1) + out_p.strip(1)) / 2
-    out_n.tap(1, N_CENTRE)
-    along("Metal2", rx_x, N_CENTRE, RX_TRACK)
-    for i in (1, 3, 5, 7):
-        out_p.tap(i, RX_TRACK, 3)
+    # rx: the shared pmos strip lies on the rx track, the nmos strip comes up to it
+    rx_x = left + 1.0
+    out_n.tap(1, rx_x)
+    along("Metal2", rx_x, out_n.strip(1), RX_TRACK)
+    out_p.tap(1, rx_x, 3)
 
-    # vref rail over the well, vss below
-    for i in (0, 2, 4, 6, 8):
-        out_p.to_rail(i, TOP_RAIL)
-    for i in (0, 2):
-        out_n.to_rail(i, VSS_RAIL)
-    tie = ntap(14.64)
-    rect("Metal1", out_p.x - 0.1, TOP_RAIL[0], tie + 0.55, TOP_RAIL[1])
-    along("Metal2", VREF_X, 0.0, PITCH)
-    stack(VREF_X, sum(TOP_RAIL) / 2, 1, 2)
-    rect("NWell", out_p.x - 0.31, PMOS_Y - 0.31, tie + 0.74, PMOS_Y + 1.31)
-    return out_p.strip(1), join_x
+    # vref rail over the well, the lower pmos strip round the right end into the tie
+    out_p.to_rail(2, TOP_RAIL)
+    out_n.to_rail(0, VSS_RAIL)
+    tie = ntap(out_p.right + 0.4)
+    across("Metal1", out_p.right - 0.1, tie, out_p.strip(0), 0.16)
+    rect("Metal1", tie - 0.42, out_p.strip(0) - 0.08, tie + 0.42, PMOS_Y + 0.2)
+    rect("Metal1", out_p.left, TOP_RAIL[0], tie + 0.42, TOP_RAIL[1])
+    along("Metal2", tie, 0.0, PITCH)
+    stack(tie, sum(TOP_RAIL) / 2, 1, 2)
+    rect("NWell", out_p.left - 0.31, out_p.bottom - 0.31, tie + 0.74, PMOS_Y + 1.31)
+    return rx_x, drive_x, tie
 
 
 def plate_gate(rx_left):
     """xgate_p on its side with xgate_n below"""
     # Turned, the pmos has one rx strip under one plate strip. Upright fingers interleave rx and plate,
     # and the wires that join them added 0.17 fF between the two nets.
-    right = 21.0
-    cell = layout.create_cell("pmos", "SG13_dev", {"w": "3u", "l": "0.2u", "ng": "1"})
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.R90, db.DVector(right, PMOS_Y))))
-    left, rx_y, gate_y, plate_y = right - 3.0, PMOS_Y + 0.15, PMOS_Y + 0.44, PMOS_Y + 0.73
+    gate_p = Turned("pmos", 3.0, 0.2, 1, 21.0, PMOS_Y)
     gate_n = Mos("nmos", 0.3, 0.13, 1, 18.0, NMOS_Y)
+    left, right = gate_p.left, gate_p.right
+    rx_y, gate_y, plate_y = gate_p.strip(0), gate_p.gate(0), gate_p.strip(1)
 
     # rx from the output stage, and down to the nmos
     rx_x = left + 0.25
@@ -305,8 +335,7 @@ def plate_gate(rx_left):
 
     # qb at the left end of the pmos gate, q over the nmos
     qb_x = left - 0.335
-    rect("GatPoly", qb_x, gate_y - 0.1, left, gate_y + 0.1)
-    poly_contact(qb_x, gate_y)
+    gate_p.pad(0, qb_x)
     stack(qb_x, gate_y, 1, 2)
     along("Metal2", qb_x, QB_TRACK, gate_y)
     stack(qb_x, QB_TRACK, 2, 3)
@@ -380,7 +409,7 @@ def cell(qb_left, q_left):
 # driver and cell
 pattern_x, bit_x, bit_y = input_select()
 drive_left, row_x, well_a_right = row_gate(bit_x, bit_y)
-rx_left, drive_x = output_stage(drive_left)
+rx_left, drive_x, vref_x = output_stage(drive_left)
 qb_left, q_left = plate_gate(rx_left)
 neutraliser(drive_x)
 bl_x, blb_x, vdd_x, vss_x, well_c_right = cell(qb_left, q_left)
@@ -411,7 +440,7 @@ along("TopMetal1", sum_x, 0.0, PITCH, 1.64)
 label("TopMetal1.text", "sum", sum_x, UNIT_Y + UNIT_SIDE / 2)
 label("Metal3.text", "x", 0.1, X_TRACK)
 label("Metal3.text", "wl", 0.1, WL_TRACK)
-for text, x in (("test", TEST_X), ("pattern_bit", pattern_x), ("row", row_x), ("vref", VREF_X),
+for text, x in (("test", TEST_X), ("pattern_bit", pattern_x), ("row", row_x), ("vref", vref_x),
                 ("bl", bl_x), ("blb", blb_x), ("vdd", vdd_x), ("vss", vss_x)):
     label("Metal2.text", text, x, 0.2)
 

@@ -2,12 +2,12 @@
 
 Wheelsum is one column of a charge-domain compute-in-memory array on IHP SG13G2. Sixteen 8T weight cells gate 1-bit row inputs onto 20 fF cap_cmim units, and a charge integrator turns the count of rows whose weight and input are both one into a voltage: the output starts at 0.8 V and falls by 30 mV a counted row, to 0.32 V at full scale, at 10 MS/s. The integrator is a two-stage Miller op-amp whose lead resistor is a triode MOS biased by a replica, so the compensation zero tracks the second stage over process and temperature. A 5-bit ratiometric rsil ladder trims the offset through the reset level, and a self-test mode compares zero, half and full-scale patterns with window thresholds in a StrongARM latch.
 
-The column is hand-written SPICE in sg13_lv MOS, rsil and cap_cmim, and runs from 1.08 to 1.32 V over 0 to 85 C with bias, references and clock from the tester. The op-amp core is drawn in KLayout from the kit's SG13G2 device cells by a script of the project's own, and the column is judged with the extracted core in place.
+The column is hand-written SPICE in sg13_lv MOS, rsil and cap_cmim, and runs from 1.08 to 1.32 V over 0 to 85 C with bias, references and clock from the tester. The op-amp core, the row (driver, 8T weight cell and unit capacitor) and the feedback capacitor are drawn in KLayout from the kit's SG13G2 device cells, each by a script of the project's own, and the column is judged with the three extracted blocks in place.
 
 ## Block diagram
 
 ```
- x[i], test, pat ──> row_driver[i] ──rx[i]──> weight_cell[i] ──plate[i]──||── sum ──┬──(−) opamp (+)── vcm
+ x[i], test, pat ──> row[i] driver ──rx[i]──> row[i] 8T cell ──plate[i]──||── sum ──┬──(−) opamp (+)── vcm
                                       wl_out[i], bl, blb ┘           Cu 20 fF        │       │ amp_out
  wl[15:0], wl_all, din, we, pattern[1:0], thr_sel ──> test_control ──> write_driver  ├─S_rst─┤
                                                                                       │       S_cmp
@@ -22,10 +22,8 @@ The column is hand-written SPICE in sg13_lv MOS, rsil and cap_cmim, and runs fro
 |---|---|---|
 | opamp | circuits/opamp.sp, layout/opamp.py | PMOS-input two-stage Miller op-amp, its first stage cascoded on both sides, with the triode Rc, Cc and the replica bias, drawn and extracted |
 | integrator | circuits/integrator.sp | op-amp, S_rst, S_pre, S_cmp and Cf; the op-amp output is a port of its own, where the loop benches break the loop |
-| feedback_cap | circuits/feedback_cap.sp | Cf as twenty row units |
-| column_row | circuits/column_row.sp | one row: row driver, weight cell, unit capacitor |
-| weight_cell | circuits/weight_cell.sp | 6T storage and a transmission gate from rx to the plate |
-| row_driver | circuits/row_driver.sp | x or the test pattern, gated by the row phase, driven from vref |
+| feedback_cap | circuits/feedback_cap.sp, layout/feedback_cap.py | Cf as twenty row units in a ring of dummy units, drawn and extracted |
+| column_row | circuits/column_row.sp, layout/column_row.py | one row, drawn and extracted: the row driver (x or the test pattern, gated by the row phase, driven from vref), the 8T weight cell (6T storage and a transmission gate from rx to the plate) and the unit capacitor |
 | write_driver | circuits/write_driver.sp | bit lines from din while the write enable is high |
 | test_control | circuits/test_control.sp | wl_all into every word line, din and write enable forced, pattern decode |
 | threshold_select | circuits/threshold_select.sp | vth_lo or vth_hi onto the latch through two switch cells |
@@ -33,7 +31,7 @@ The column is hand-written SPICE in sg13_lv MOS, rsil and cap_cmim, and runs fro
 | switch | circuits/switch.sp | transmission gate with half-size dummies |
 | phase_generator | circuits/phase_generator.sp | non-overlapping phases and the test-mode toggle |
 | strongarm_latch | circuits/strongarm_latch.sp | dynamic preamplifier with nmos and pmos input pairs, a delayed StrongARM and an SR latch |
-| column | circuits/column.sp | the top, with the estimated wire loads of the nets still to be drawn |
+| column | circuits/column.sp, xschem/column.sym | the top, with the estimated wire loads of the nets still to be drawn, and its xschem symbol |
 | column model | model/column_model.sv, benches/model.tcl | real-number SystemVerilog model of the column, its parameters from block benches at each corner |
 | sequencer | rtl/sequencer.sv, rtl/flow/ | self-test sequencer for the tester, and its stock OpenROAD flow on ihp-sg13g2 |
 
