@@ -3,7 +3,7 @@ Wheelsum compute-in-memory column
 
 Wheelsum is one column of a charge-domain compute-in-memory array on IHP SG13G2. Each of its sixteen rows holds a weight bit in an 8T cell, and a row whose weight and input are both one steps the bottom plate of a 20 fF cap_cmim unit from ground to vref (0.6 V). A charge integrator with a 400 fF feedback capacitor sums the charge, so every counted row lowers the output by 30 mV, from the reset level of 0.8 V to 0.32 V at full scale, at 10 MS/s into a 200 fF sampling load.
 
-The integrator is a two-stage Miller op-amp with a PMOS input pair. Its lead resistor Rc is a triode sg13_lv NMOS whose gate comes from a replica stack, so Rc times the second stage's gm is a ratio of sizes and currents and the left-half-plane zero stays near 1.2 times the unity-gain frequency over process and temperature. The op-amp core, with Rc, Cc and the replica, is drawn in KLayout from the kit's device cells, with the input pair and the Rc replica in common-centroid rows. A 5-bit ratiometric rsil ladder sets the reset level and so trims the offset, and a self-test mode compares zero, half and full-scale patterns with window thresholds in a StrongARM latch. A SystemVerilog sequencer runs the self-test for a production tester.
+The integrator is a two-stage Miller op-amp with a PMOS input pair. Its lead resistor Rc is a triode sg13_lv NMOS whose gate comes from a replica stack, so Rc times the second stage's gm is a ratio of sizes and currents and the left-half-plane zero stays near 1.2 times the unity-gain frequency over process and temperature. The op-amp core, with Rc, Cc and the replica, is drawn in KLayout from the kit's device cells, with the input pair and the Rc replica in common-centroid rows, and so are the row (driver, 8T weight cell and unit capacitor, which abut into the column) and Cf (twenty units in a ring of dummies). A 5-bit ratiometric rsil ladder sets the reset level and so trims the offset, and a self-test mode compares zero, half and full-scale patterns with window thresholds in a StrongARM latch. A SystemVerilog sequencer runs the self-test for a production tester.
 
 .. image:: opamp_layout.png
    :alt: drawn op-amp core
@@ -64,6 +64,8 @@ Pins
      - output
      - latch decision, high when out is above the selected threshold
 
+The column's xschem symbol, xschem/column.sym, carries these pins in the order of the .subckt line of circuits/column.sp and in the groups of this table: supplies and references at the top and bottom, inputs on the left and the two outputs on the right. It is placed from the kit's xschem setup (xschemrc of the PDK, PDK=ihp-sg13g2, XSCHEM_USER_LIBRARY_PATH on the project's xschem folder) and netlists as one instance of the subcircuit column, so the deck must include circuits/column.sp.
+
 Operating conditions
 --------------------
 
@@ -115,7 +117,7 @@ Row inputs and weights must change only while clk is high, when the row lines ar
 
     out = 0.8 V + offset + (trim - 16) x 0.5 mV - 30 mV x count x (1 + gain error)
 
-where count is the number of rows whose weight and input are both one. A conversion carries at most 0.22 mV of the one before it. With 2 pF on the ibias pin, a zero, half or full-scale output after a full-scale conversion and the same output after a zero one differ by 0.20, 0.21, 0.22, 0.20 and 0.17 mV at most at typical, slow_cold, fast_hot, sf_cold and fs_hot, and the first conversion after power-up lies as close to a later one (memory bench, sign-off run of the clean-clone CI run of 2026-12-26 on commit bbcf315, extracted core). The 45 ns reset is what lets the summing node settle before S_rst opens. With a 30 ns reset the same difference was 1.1 mV at typical and 3.2 mV at fs_hot.
+where count is the number of rows whose weight and input are both one. A conversion carries at most 0.24 mV of the one before it. With 2 pF on the ibias pin, a zero, half or full-scale output after a full-scale conversion and the same output after a zero one differ by 0.20, 0.22, 0.24, 0.20 and 0.17 mV at most at typical, slow_cold, fast_hot, sf_cold and fs_hot, and the first conversion after power-up lies as close to a later one (memory bench, sign-off run of the clean-clone CI run of 2026-12-26 on commit 262be39, extracted core, row and Cf). The 45 ns reset is what lets the summing node settle before S_rst opens. With a 30 ns reset the same difference was 1.1 mV at typical and 3.2 mV at fs_hot.
 
 .. image:: output_vs_count.png
    :alt: output against row count at the five corners
@@ -203,7 +205,7 @@ Once thr_ready is seen, a pattern takes four clk periods, and the synchronisers 
 Results
 -------
 
-The figures below come from the sign-off run of the clean-clone CI run of 2026-12-26 on commit bbcf315 (`signoff run signoff/wheelsum.toml`). The settling bench holds clk low after its reset and judges the full-scale step against the output settled over 180 to 200 ns, and its sample error is the output at 98 ns of the period against that settled value. In the rows marked extracted core, the op-amp is its extracted layout with wiring capacitance and every other block is its schematic with estimated wire loads. Rows marked model come from the real-number model in Verilator, and rows marked logic from the sequencer's own benches and its stock flow.
+The figures below come from the sign-off run of the clean-clone CI run of 2026-12-26 on commit 262be39 (`signoff run signoff/wheelsum.toml`). The settling bench holds clk low after its reset and judges the full-scale step against the output settled over 180 to 200 ns, and its sample error is the output at 98 ns of the period against that settled value. In the rows marked extracted, the op-amp core, the sixteen rows and Cf are their extracted layouts with wiring capacitance, and every other block (the integrator's switches, the trim ladder, the latch and its threshold select, the phase generator, the test control and the write driver) is its schematic with estimated wire loads. Rows marked extracted core hold the op-amp core alone as its extracted layout. Rows marked model come from the real-number model in Verilator, and rows marked logic from the sequencer's own benches and its stock flow.
 
 .. list-table::
    :header-rows: 1
@@ -216,84 +218,94 @@ The figures below come from the sign-off run of the clean-clone CI run of 2026-1
      - Source
    * - Phase margin, compute phase
      - at least 55 deg
-     - 59.8 deg
+     - 59.9 deg
      - fast_hot
-     - extracted core
+     - extracted
    * - Phase-margin spread over the five corners
      - at most 12 deg
      - 3.1 deg
      - five corners
-     - extracted core
+     - extracted
    * - Phase margin in reset
      - at least 45 deg
-     - 47.3 deg
+     - 46.9 deg
      - fast_hot
-     - extracted core
+     - extracted
    * - Settling to 3 mV of a 480 mV step
      - at most 60 ns
-     - 26.6 ns
+     - 27.4 ns
      - fs_hot
-     - extracted core
+     - extracted
    * - INL, counts 0 to 16
      - at most 7.5 mV
-     - 0.18 mV
+     - 0.20 mV
      - fast_hot
-     - extracted core
+     - extracted
    * - Offset after trim, 0 to 85 C, 16 seeds
      - at most 2 mV
      - 0.43 mV
      - typical, seed 9, 85 C
-     - extracted core
+     - extracted
    * - Offset before trim, 27 C, 16 seeds
      - reported
-     - -0.28 to +0.03 mV
+     - -0.31 to -0.04 mV
      - typical
-     - extracted core
+     - extracted
    * - Compute-mode power
      - at most 0.35 mW
-     - 0.143 mW
+     - 0.142 mW
      - typical
-     - extracted core
+     - extracted
    * - Output error, random weights and inputs
      - at most 15 mV
-     - 0.31 mV
+     - 0.81 mV
      - typical
-     - extracted core
+     - extracted
    * - Output error, written weights and directed counts
      - at most 15 mV
-     - 1.11 mV
+     - 1.81 mV
      - fast_hot
-     - extracted core
+     - extracted
    * - Wrong self-test decisions
      - 0
      - 0
      - every corner
-     - extracted core
+     - extracted
    * - Model against a scrambled transistor record of counts 0 to 16
      - at most 5 mV
-     - 0.35 mV
+     - 0.37 mV
      - fs_hot
-     - model and extracted core
+     - model and extracted
    * - Memory of the previous conversion, 2 pF on ibias
      - at most 0.5 mV (own row)
-     - 0.22 mV
+     - 0.24 mV
      - fast_hot
-     - extracted core
+     - extracted
    * - Output at the sampling instant against its settled value
      - at most 3 mV (own row)
-     - 0.032 mV
+     - 0.031 mV
      - fast_hot
-     - extracted core
+     - extracted
    * - Offset after trim, after either previous count
      - at most 1 mV (own row)
      - 0.43 mV
      - typical, seed 9, 85 C
-     - extracted core
+     - extracted
+   * - Row step, the extracted row's charge over the extracted Cf
+     - 29.7 to 30.3 mV (own row)
+     - 30.07 to 30.09 mV
+     - slow_cold and fast_hot
+     - extracted row and Cf
    * - Op-amp open-loop gain at out = 0.32 V and 0.8 V
      - at least 66 dB (own rows)
      - 67.06 and 67.67 dB
      - fast_hot and fs_hot
      - extracted core
+   * - Weight cells in error after a write of each value and a hold, 16 seeds
+     - 0 (own row)
+     - 0
+     - sf_cold and fs_hot
+     - extracted rows
    * - Failed checks of the sequencer bench
      - 0
      - 0
@@ -325,7 +337,7 @@ The figures below come from the sign-off run of the clean-clone CI run of 2026-1
      - fast
      - logic, stock flow
 
-Every accuracy figure includes the first conversion after power-up. The offset is judged at zero rows after a zero and after a full-scale conversion at 0, 27 and 85 C, and the worse counts. At 27 C the trimmed figure is computed, not simulated: it is the untrimmed output moved by the chosen code times the ladder step that the same run measures on vtrim. At 0 and 85 C the column runs at the chosen code. A run of the column at the chosen code and 27 C on seeds 1 to 3 at typical agreed with the computed figure within 4.4 uV after either history (run of 2026-12-26, extracted core). Before trim the 16 seeds lie within 0.28 mV of zero, so thirteen keep code 16 and three take code 17, and the trim leaves at most 0.24 mV at 27 C after a zero conversion. The output after a full-scale conversion sits 0.15 to 0.19 mV lower, the memory of the previous conversion, and from 27 to 85 C the offset moves by -0.06 to +0.04 mV, since the op-amp's gain of at least 67 dB leaves the finite-gain shift small (design notes, 'Offset drift to 85 C'). The INL takes the counts in the fixed shuffle 9, 4, 10, 16, 8, 3, 12, 1, 15, 0, 5, 13, 6, 11, 2, 14, 7, in which each follows one at least five counts away and the previous count does not follow the count along a line, so the end-point line cannot take the memory of the previous conversion for gain.
+Every accuracy figure includes the first conversion after power-up. The offset is judged at zero rows after a zero and after a full-scale conversion at 0, 27 and 85 C, and the worse counts. At 27 C the trimmed figure is computed, not simulated: it is the untrimmed output moved by the chosen code times the ladder step that the same run measures on vtrim. At 0 and 85 C the column runs at the chosen code. A run of the column at the chosen code and 27 C on seeds 1 to 3 at typical agreed with the computed figure within 4.4 uV after either history (run of 2026-12-26 with the extracted core and schematic rows). Before trim the 16 seeds lie within 0.31 mV of zero, so fifteen keep code 16 and one takes code 17, and the trim leaves at most 0.23 mV at 27 C after a zero conversion. The output after a full-scale conversion sits 0.15 to 0.21 mV lower, the memory of the previous conversion, and from 27 to 85 C the offset moves by -0.03 to +0.06 mV, since the op-amp's gain of at least 67 dB leaves the finite-gain shift small (design notes, 'Offset drift to 85 C'). The INL takes the counts in the fixed shuffle 9, 4, 10, 16, 8, 3, 12, 1, 15, 0, 5, 13, 6, 11, 2, 14, 7, in which each follows one at least five counts away and the previous count does not follow the count along a line, so the end-point line cannot take the memory of the previous conversion for gain.
 
 .. image:: loop_gain.png
    :alt: loop gain in the compute phase at fast_hot
@@ -334,6 +346,44 @@ Every accuracy figure includes the first conversion after power-up. The offset i
    :alt: settling of the full-scale step at fast_hot
 
 The plots are drawn by doc/plots.tcl (``make plots``, run of 2026-12-26 on commit bbcf315) from fresh inl, loopgain and settling runs with the extracted core. The output against row count is shown at the five corners with each corner's deviation from its end-point line. Each count there follows another in the INL's shuffle, so the deviation carries the memory of the previous conversion: count 5, which follows a zero conversion, lies highest. The loop gain is the compute phase at fast_hot, the corner of the least margin, at out = 0.56 V for all weights one and all weights zero. The settling plot is the full-scale step at fast_hot.
+
+Drawn blocks
+------------
+
+The op-amp core, the row and Cf are drawn by scripts of the project's own in layout/ from the kit's device cells, and each is judged alone by a sign-off configuration with DRC (the kit's KLayout deck), LVS, extraction of wiring capacitance and rows of its own at the five corners. All three gave SIGNOFF PASS in the clean-clone CI run of 2026-12-26 on commit 262be39, and the figures below come from it (extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 12 56
+
+   * - Block
+     - Size
+     - Area
+     - Rows of the block alone
+   * - opamp
+     - 
+     - 1107.1 um2
+     - phase margin of the core in the compute-phase feedback network 58.9 deg at worst, at fast_hot (at least 55)
+   * - column_row
+     - 26.13 by 5.10 um
+     - 133.3 um2
+     - charge into a held summing node after a write of one 11.03 (fast_hot) to 13.36 fC (slow_cold), within 10.5 to 13.5; after a write of zero -0.006 to +0.012 fC, within 0.06; after a write of one over a kit unit's capacitance times vref 1.014 to 1.017, within 1.00 to 1.02
+   * - feedback_cap
+     - 32.98 by 41.64 um
+     - 1373.3 um2
+     - 366.6 (fast_hot) to 444.2 fF (slow_cold), within 360 to 449; over twenty kit units 1.012 to 1.014, within 1.00 to 1.02
+
+.. image:: column_row_layout.png
+   :alt: drawn row
+
+The row holds the input select and the row-phase gate in a vdd well, the output stage's pmos in a well of its own on vref with its nmos below, and the weight cell under the unit capacitor. test, pattern_bit, row, vref, bl, vdd, vss and blb run through it on Metal2 and sum on TopMetal1 over the unit, so sixteen rows stack by abutment at a 5.10 um pitch, and x and wl enter on Metal3 from the left. In the column pattern_bit carries pat_lo in rows 0 to 7 and pat_hi in rows 8 to 15, so the line is broken between rows 7 and 8. A zero-weight plate floats, and rx couples 0.34 fF onto it through the plate gate's own strips, so a Metal4 line from the row-phase gate's output, which falls as rx rises, ends under the unit's bottom plate and couples 0.18 fF of the opposite step. A sixteen-row stack passed the kit's DRC and matched sixteen instances in LVS, in a check run by hand (not in CI).
+
+.. image:: feedback_cap_layout.png
+   :alt: drawn feedback capacitor
+
+Cf is a 4 by 5 array of the row's unit inside a ring of 22 dummy units with both plates on vss, all at a 5.3 um pitch, so every active unit has the same neighbours. The summing-node plates are the units' top plates (TopMetal1), as in the rows, joined by TopMetal2 lines, and the bottom plates join at the outer edges of each column of units and leave on Metal4.
+
+Every unit's top plate also couples to the edge of its own bottom plate, which the kit's model of a lone unit leaves out. A row therefore delivers 1.4 to 1.7 % more than a kit unit stepped by vref and Cf lies 1.2 to 1.4 % above twenty kit units, so the row step is 30.07 to 30.09 mV over the five corners (model bench, from the extracted row's charge and the extracted Cf). From the extracted netlists, sum couples at most 0.0061 fF to a line that moves in the row (rx) and nothing to the lines that run through all sixteen rows, and its other wiring capacitance is 0.556 fF a row and 8.3 fF in Cf. Rows of the project's own hold these to 0.05, 0.003, 0.625 and 10 fF, the last two a sixth each of the plan's 60 fF for the summing node's parasitic capacitance.
 
 Model
 -----
@@ -384,7 +434,7 @@ Every parameter comes from a block bench at the corner of the run, in the model 
 
 The model is judged on a whole-column transistor record that feeds no parameter: every count from 0 to 16 once, in the order 6, 13, 2, 16, 8, 0, 11, 4, 15, 1, 9, 14, 3, 10, 5, 12, 7, first conversion included, each count after one at least five counts away. The model runs the same record, and the worst difference at the sampling instant is the model agreement.
 
-The parameters at each corner and the worst difference from the transistor record, from the model bench of the sign-off run of the clean-clone CI run of 2026-12-26 on commit bbcf315 (block benches with the extracted core where they hold the op-amp, and schematic otherwise):
+The parameters at each corner and the worst difference from the transistor record, from the model bench of the sign-off run of the clean-clone CI run of 2026-12-26 on commit 262be39 (block benches with the extracted core, row and Cf where they hold them, and schematic otherwise):
 
 .. list-table::
    :header-rows: 1
@@ -402,64 +452,64 @@ The parameters at each corner and the worst difference from the transistor recor
      - Trim step (mV)
      - Worst difference (mV)
    * - typical
-     - -0.17
-     - 30.006
-     - +0.017
-     - -0.056
-     - 0.485
-     - 4.97
-     - 2.55
-     - 198
+     - -0.18
+     - 30.089
+     - -0.007
+     - -0.057
+     - 0.475
+     - 5.08
+     - 2.63
+     - 203
      - 0.4924
-     - 0.21 (count 6, first)
+     - 0.19 (count 6, first)
    * - slow_cold
      - +0.03
-     - 29.997
-     - -0.003
-     - -0.052
-     - 0.490
-     - 5.04
-     - 2.83
-     - 252
+     - 30.070
+     - +0.010
+     - -0.053
+     - 0.481
+     - 5.12
+     - 2.87
+     - 258
      - 0.4927
-     - 0.32 (count 6, first)
+     - 0.34 (count 6, first)
    * - fast_hot
-     - -0.43
-     - 30.003
-     - +0.038
-     - -0.085
-     - 0.478
-     - 4.98
-     - 2.80
-     - 240
+     - -0.42
+     - 30.091
+     - -0.016
+     - -0.087
+     - 0.468
+     - 5.14
+     - 2.87
+     - 267
      - 0.4927
-     - 0.26 (count 6, first)
+     - 0.28 (count 6, first)
    * - sf_cold
      - -0.06
-     - 29.993
-     - +0.003
-     - -0.056
-     - 0.484
-     - 4.94
-     - 2.70
-     - 201
+     - 30.071
+     - +0.019
+     - -0.058
+     - 0.474
+     - 5.03
+     - 2.78
+     - 204
      - 0.4917
-     - 0.30 (count 6, first)
+     - 0.35 (count 14)
    * - fs_hot
-     - -0.13
-     - 29.997
-     - +0.010
-     - -0.085
-     - 0.484
-     - 5.19
-     - 3.18
-     - 247
+     - -0.15
+     - 30.077
+     - +0.029
+     - -0.086
+     - 0.475
+     - 5.35
+     - 3.29
+     - 234
      - 0.4937
-     - 0.35 (count 16)
+     - 0.37 (count 16)
 
-The offset is the untrimmed output at code 16 of the nominal devices. The gain error is the finite gain's alone, -0.05 to -0.09 %, since the row step already carries the ratio of the row unit to Cf. The memory is the share of the previous output's distance from the reset level that the next conversion keeps, 198 ppm at typical or 0.10 mV after a full-scale conversion, which the reset's residue on the summing node gives. The memory bench finds about twice that in the whole column, because the op-amp's bias line still recovers in the next compute phase, which no reset bench sees (design notes, 'Memory share from the reset residue'). The worst difference, 0.21 to 0.35 mV, lies at the first conversion at four corners: after the operating point the column behaves as after a full-scale conversion, and the model starts as after a zero one. With one row's input wired to its neighbour's pin in a copy of the column netlist, the difference rises to 30.06 mV at typical, while every block parameter stays as it was, which the sign-off's planted fault shows.
+The offset is the untrimmed output at code 16 of the nominal devices. The gain error is the finite gain's alone, -0.05 to -0.09 %, since the row step already carries the ratio of the drawn row's charge to the drawn Cf. The memory is the share of the previous output's distance from the reset level that the next conversion keeps, 203 ppm at typical or 0.10 mV after a full-scale conversion, which the reset's residue on the summing node gives. The memory bench finds about twice that in the whole column, because the op-amp's bias line still recovers in the next compute phase, which no reset bench sees (design notes, 'Memory share from the reset residue'). The worst difference, 0.19 to 0.37 mV, lies at the first conversion at three corners: after the operating point the column behaves as after a full-scale conversion, and the model starts as after a zero one. With one row's input wired to its neighbour's pin in a copy of the column netlist, the difference rises to 30.13 mV at typical, while every block parameter stays as it was, which the sign-off's planted fault shows.
 
-Records too long for the sign-off run on the model at the typical corner's parameters (``make model-records``, run of 2026-12-26 on commit bbcf315, with the parameters of a model bench run at typical that equal those of the sign-off run).
+Records too long for the sign-off run on the model at the typical corner's parameters (``make model-records``, run of 2026-12-26 on commit 262be39, with the parameters of a model bench run at typical that equal those of the sign-off run: block benches on the extracted core, row and Cf).
 
 .. list-table::
    :header-rows: 1
@@ -468,11 +518,11 @@ Records too long for the sign-off run on the model at the typical corner's param
    * - Record
      - Result
    * - 100000 conversions of random weights (rewritten row by row every 16 conversions) and random inputs, seed 1, against 0.8 V less 30 mV a counted row
-     - worst error 0.38 mV (count 1), rms error 0.22 mV
+     - worst error 1.09 mV (count 12), rms error 0.48 mV
    * - zero-row output at every trim code, against 0.8 V
-     - -8.05 mV at code 0, -0.17 mV at code 16, +7.21 mV at code 31, every step within 0.008 mV of 0.5 mV and rising
+     - -8.06 mV at code 0, -0.18 mV at code 16, +7.21 mV at code 31, every step within 0.008 mV of 0.5 mV and rising
 
-These are figures of the model alone. The random record holds the model's equation, its memory term included, against the ideal count, so its error is the offset, the gain error and the memory of the parameters. The trim sweep gives the trim range as built with the ladder step of the transistors, -7.88 to +7.39 mV about code 16.
+These are figures of the model alone. The random record holds the model's equation, its memory term included, against the ideal count, so its error is the offset, the gain error and the memory of the parameters, and since the row and Cf are drawn mostly the row step's 0.3 % above 30 mV (0.38 mV worst and 0.22 mV rms with schematic rows and Cf, run of commit bbcf315). The trim sweep gives the trim range as built with the ladder step of the transistors, -7.88 to +7.39 mV about code 16.
 Noise
 -----
 

@@ -40,7 +40,7 @@ Solver tolerance
    Most benches now use reltol 3e-4 instead of 1e-4, which takes about a quarter off their simulation time: every whole-column bench where each plate is driven (inl, memory, settling, power, offset and the model's runs), the column bench, and the latch and column_slice benches, whose rows count decisions and cells in error. On the same decks 3e-4 moved the memory figure at typical from 0.165 to 0.170 mV, the INL at fast_hot from 0.032 to 0.029 mV, the settling time at fast_hot from 24.39 to 24.65 ns and the latch's offset sigma at 0.32 V and slow_cold from 1.613 to 1.621 mV, and it changed no decision and no cell state (runs of 2026-12-25 and 2026-12-26, extracted core where the op-amp is in the bench). Where half the plates float (the column bench after its checkerboard write) it moved one output at fast_hot by 0.27 mV, far inside the 15 mV limit. column_random uses 2e-4, because at 3e-4 every one of its runs stopped with a time step too small during its first weight write (clean-clone CI run of 2026-12-26); at 2e-4 its worst error at typical moved from 0.956 to 0.942 mV. The loop benches keep 1e-4 and now sweep 100 kHz to 3 GHz at 20 points a decade, which moved the phase margins of the five corners by at most 0.03 degree. latch_trip takes 0.2 ns steps instead of 50 ps, strobes at 5 ns instead of 20 ns and brackets plus and minus 16 mV in nine halvings, the same 62.5 uV resolution as before; its sigmas at slow_cold with 16 seeds did not change. latch_window and column_slice take 1 ns steps instead of 0.2 ns; at fs_hot with 16 seeds no decision or cell state changed and the cells' write times moved by at most 0.01 ns (runs of 2026-12-26). The whole-column benches keep the 0.5 ns time step, because a 2 ns largest step moved the memory figure at fast_hot from 0.26 to 0.07 mV.
 
 Sign-off run time
-   A clean-clone CI run must stay within 2.5 CPU-hours, since a later machine may have only 2 cores. The clean-clone CI run of 2026-12-26 on commit 16576ac (8 cores) took 825 s of wall time and 5825 CPU-seconds as bash's `times` printed them at the end of .ci/run, the run of commit e8196bf 895 s and 6344 CPU-seconds, the run of commit bbcf315, whose benches give the same figures, 935 s and 6507 CPU-seconds, and the run of commit 65c73cf 831 s and 5804 CPU-seconds. Earlier clean-clone runs took 4983 CPU-seconds (commit 05160ff, before the block benches of the model and the cascoded op-amp), 8307 (d71ea07) and 9638 (bbad3d9, on another machine), so the same decks have cost up to twice as much from one run to another. The shares below were logged in the e8196bf run by a wrapper around ngspice that recorded each run's user and system time, 5972 CPU-seconds in all; the remaining 372 s of that run are the flow, the Verilator and Icarus builds, KLayout, Magic, Netgen and the tests. The whole-column benches cost about 12 CPU-seconds a simulated 100 ns period, so their periods are counted: memory 8 a corner, inl 17, column 15.3, offset 9 a seed (3 at 27 C, and 3 at each of 0 and 85 C), the model's record 17 a corner, column_random 8 a pattern set, settling 2 and power 1. The model's block benches (row_charge 3 periods of one row, feedback_cap one AC point, open_loop, switch_charge 250 ns, integrator_step 200 ns, reset_recharge 400 ns twice, and the ladder's operating points) cost about 115 CPU-seconds a corner, 63 of them the two reset_recharge runs, and the record about 171 CPU-seconds a corner (bbcf315 run).
+   A clean-clone CI run must stay within 2.5 CPU-hours, since a later machine may have only 2 cores. The clean-clone CI run of 2026-12-26 on commit 262be39 (8 cores), the first with the row and Cf drawn and extracted in every bench, took 879 s of wall time and 6176 CPU-seconds as bash's `times` printed them at the end of .ci/run. The run of commit b9151a1, whose row had 32 transistors where the schematic has 20 because its 8u and 2u devices were drawn in 1u fingers, took 1171 s and 8177 CPU-seconds, and the last run with schematic rows and Cf (commit 16576ac) 825 s and 5825 CPU-seconds. Earlier clean-clone runs took 4983 CPU-seconds (commit 05160ff, before the block benches of the model and the cascoded op-amp), 8307 (d71ea07) and 9638 (bbad3d9, on another machine), so the same decks have cost up to twice as much from one run to another. The shares below were logged in the 262be39 run by a wrapper around ngspice that recorded each run's user and system time, 5796 CPU-seconds in all; the remaining 380 s of that run are the flow, the Verilator and Icarus builds, KLayout, Magic, Netgen, xschem and the tests. The whole-column benches cost about 10 CPU-seconds a simulated 100 ns period, so their periods are counted: memory 8 a corner, inl 17, column 15.3, offset 9 a seed (3 at 27 C, and 3 at each of 0 and 85 C), the model's record 17 a corner, column_random 8 a pattern set, settling 2 and power 1. The configurations of the row and Cf add about 35 CPU-seconds (row_charge at five corners, feedback_cap's ac points and the summing node's couplings read from the netlists), and their DRC, LVS and extraction take seconds.
 
    .. list-table::
       :header-rows: 1
@@ -49,71 +49,77 @@ Sign-off run time
       * - Bench
         - Runs
         - CPU-seconds
-      * - model, five corners, with its block benches
-        - 45
-        - 1231
       * - offset, 16 seeds at typical
         - 32
-        - 1187
-      * - column
-        - 5
-        - 649
+        - 1224
+      * - model, five corners, with its block benches
+        - 45
+        - 1107
       * - inl
         - 5
-        - 637
+        - 621
+      * - column
+        - 5
+        - 602
       * - loopgain, five corners and 16 seeds
         - 21
-        - 431
+        - 390
       * - latch_trip, 16 seeds at two corners
         - 32
-        - 373
+        - 322
       * - memory
         - 5
-        - 334
+        - 314
+      * - column_slice, 16 seeds at two corners, sixteen extracted rows
+        - 32
+        - 294
       * - column_random
         - 4
-        - 299
+        - 286
       * - the neighbour_input fault (model at typical)
         - 9
-        - 213
-      * - column_slice, 16 seeds at two corners
-        - 32
-        - 201
+        - 214
       * - latch_window, 16 seeds at two corners
         - 32
-        - 156
+        - 145
       * - core_loopgain (signoff/opamp.toml)
         - 5
-        - 94
+        - 92
       * - settling
         - 5
-        - 68
+        - 64
+      * - row_charge (signoff/column_row.toml)
+        - 5
+        - 34
       * - loopgain_reset
         - 5
-        - 31
+        - 29
       * - the compute_switch_length fault
         - 1
-        - 25
+        - 22
       * - power
         - 1
         - 18
       * - zero_ratio
         - 37
-        - 17
+        - 15
       * - open_loop
         - 5
+        - 3
+      * - feedback_cap (signoff/feedback_cap.toml)
         - 5
+        - 1
 
    Against the run before the d71ea07 one (28 min 21 s on 8 cores, and about 13,000 CPU-seconds as the review estimated it) the warm-up conversions are gone, the settling bench stops at the sampling instant instead of 340 ns, the power bench averages one period, the model's sweep is one run, the model fault is judged at typical alone, the latch_trip bench strobes at 5 ns, brackets plus and minus 16 mV and takes 0.2 ns steps, the latch_window bench strobes every 60 ns with the threshold_select cell alone, latch_window and column_slice take 1 ns steps, the row driver and the trim tree have 254 fewer devices, and most benches use the tolerance of 'Solver tolerance'. Since then the settling bench holds its compute phase to 200 ns, latch_trip reads its decision 20 ns after the strobe and ends each run at 26 ns, which left every trip point of 16 seeds at slow_cold and at fast_hot unchanged (runs of 2026-12-26), and the column bench ends at 1.53 us, just after its last decision is read. A largest step of 0.5 ns in latch_trip stopped one seed at fast_hot with a time step too small, so it keeps 0.2 ns.
 
 The row as one drawn leaf block
-   The row was a parent of weight_cell and row_driver, which the sign-off lists as leaf cells, so a drawn row would have hidden them. circuits/column_row.sp now holds the row's 20 devices and its unit in one flat subcircuit, and weight_cell.sp and row_driver.sp are gone. layout/column_row.py draws it as one cell of 26.13 by 5.10 um (133.3 um2), the pitch being the unit's 4.8 um Metal5 plate and the 0.24 um space to the next. From left to right the row holds the driver in a vdd well, the output pmos in its own well on vref, and the cell's pmos under the unit. test, pattern_bit, row, vref, bl, vdd, vss and blb run through on Metal2 and sum on TopMetal1 over the unit, so rows stack by abutment with no mirroring, and x and wl enter from the left on Metal3. The clocked lines stay at least 17 um from sum. A stack of sixteen rows passed the kit's DRC with no error and matched sixteen instances in LVS (336 devices and 41 ports), in a check run by hand outside CI. In the column, pattern_bit carries pat_lo in rows 0 to 7 and pat_hi in rows 8 to 15, so the column's own layout must break the line between rows 7 and 8.
+   The row was a parent of weight_cell and row_driver, which the sign-off lists as leaf cells, so a drawn row would have hidden them. circuits/column_row.sp now holds the row's 20 devices and its unit in one flat subcircuit, and weight_cell.sp and row_driver.sp are gone. layout/column_row.py draws it as one cell of 26.13 by 5.10 um (133.3 um2), the pitch being the unit's 4.8 um Metal5 plate and the 0.24 um space to the next. From left to right the row holds the driver in a vdd well, the output pmos in its own well on vref, and the cell under the unit, and each device is one finger or one pair of fingers on a shared drain, turned on its side where the pitch leaves no room for its width. test, pattern_bit, row, vref, bl, vdd, vss and blb run through on Metal2 and sum on TopMetal1 over the unit, so rows stack by abutment with no mirroring, and x and wl enter from the left on Metal3. The clocked lines stay at least 15 um from sum. A stack of sixteen rows passed the kit's DRC with no error and matched sixteen instances in LVS (336 devices and 41 ports), in a check run by hand outside CI. In the column, pattern_bit carries pat_lo in rows 0 to 7 and pat_hi in rows 8 to 15, so the column's own layout must break the line between rows 7 and 8.
 
 Cf drawn with dummies
    layout/feedback_cap.py draws the twenty units in a 4 by 5 array inside a ring of 22 dummy units, all at a 5.3 um pitch, so every active unit has the same neighbours. The 0.5 um between the top and vss Metal5 is about twice the wide-metal space and halved their coupling against the smallest pitch (10.5 fF against 19.2 fF). The summing-node plates are the units' top plates (TopMetal1), the side that the rows use, and are joined by one TopMetal2 line a column of units, because TopMetal1 straps gave 7.5 fF of sum-to-top coupling against 5.1 fF. The bottom plates are bridged only at the outer edges of each column of units, since a full Metal5 fill added about 0.4 fF to Cf. The dummies have both plates on vss, which LVS drops as shorted devices, so feedback_cap gained a vss pin. The array is 32.98 by 41.64 um (1373.3 um2).
 
 Plate edges of the unit
-   The extracted unit's top plate also couples to the edge of its own bottom plate, 0.144 fF beyond the kit's model of a lone unit, and any TopMetal1 connection to the top plate crosses the 0.6 um Metal5 margin that MIM.c sets. The first bounds of the row's and Cf's ratio rows (0.99 to 1.01 against kit units, and Cf at most 440 fF) were written before either block was drawn and left no room for that edge, which bare units alone exceed at fast_hot. Both ratio rows were restated before any landing as 1.00 to 1.02, and Cf's bound as 449 fF, and since the step of a row rests on the ratio of the two, which carry the same edges, a row of the column holds the model's row step, the extracted row's charge over the extracted Cf, to 30 mV within 1 %. The drawn row delivers 1.39 to 1.71 % more than a kit unit at 0.6 V and Cf is 1.15 to 1.40 % above twenty units, so the row step is 30.09 to 30.10 mV.
+   The extracted unit's top plate also couples to the edge of its own bottom plate, 0.144 fF beyond the kit's model of a lone unit, and any TopMetal1 connection to the top plate crosses the 0.6 um Metal5 margin that MIM.c sets. The first bounds of the row's and Cf's ratio rows (0.99 to 1.01 against kit units, and Cf at most 440 fF) were written before either block was drawn and left no room for that edge, which bare units alone exceed at fast_hot. Both ratio rows were restated before any landing as 1.00 to 1.02, and Cf's bound as 449 fF, and since the step of a row rests on the ratio of the two, which carry the same edges, a row of the column holds the model's row step, the extracted row's charge over the extracted Cf, to 30 mV within 1 %. The drawn row delivers 1.39 to 1.71 % more than a kit unit at 0.6 V and Cf is 1.15 to 1.40 % above twenty units, so the row step is 30.07 to 30.09 mV over the five corners (model bench of the clean-clone CI run of commit 262be39).
 
 Switch parameter names
    The switch cell's NMOS length is the parameter lnmos, because ngspice reads ln as its logarithm function and stops on l={ln}.
@@ -242,3 +248,9 @@ Cf read by instance in switch_charge
 
 Kit xschem setup under another kit
    Cause: the machine sets PDK to another kit, and the kit's xschemrc takes its own folder from PDK, so xschem in batch mode stopped when the rc file sourced a folder of the wrong kit. xschem also exits with status 10 when its own electrical rule check finds an undriven input. Fix: the symbol test runs xschem with PDK=ihp-sg13g2, HOME inside its own build folder and XSCHEM_USER_LIBRARY_PATH on xschem/, and labels each pin of its schematic with ipin, opin or iopin by the pin's direction.
+
+Row drawn in narrow fingers
+   Cause: the first drawing of the row split its 8u output pmos into eight 1u fingers and its 2u devices into 1u fingers, since a 1u finger fits the tiers of a 5.10 um row upright. Magic extracts every finger as a transistor of its own, so the extracted row had 32 transistors where the schematic has 20, and every whole-column bench became about 25 % slower (one 100 ns period of the power bench at typical: 28.82 CPU-seconds against 23.05 with schematic rows, runs of 2026-12-26 side by side), which took the clean-clone CI run of commit b9151a1 to 8177 CPU-seconds, within a tenth of the 9,000 budget. Fix: the output pmos is two 4u fingers and the row-phase gate's devices 2u fingers, each pair on a shared drain and turned on its side, the output nmos one 2u finger, so the extracted row has 21 transistors in the same outline. The period took 18.05 CPU-seconds, and the clean-clone CI run of commit 262be39 6176 CPU-seconds.
+
+Well spacing that the deck did not report
+   Cause: in the redrawn row the vdd and vref wells stood 1.78 um apart, under the 1.8 um of NW.b1 for wells on different nets, and the kit's DRC deck as the sign-off runs it reported no error. Why the deck passed that gap was not examined. Fix: the output stage moved so that the gap is 1.88 um, measured by hand on the layout, and layout/column_row.py keeps the reason beside the placement.

@@ -285,7 +285,7 @@ These rows run with fixed seeds in the sign-off of the clean-clone CI run of 202
    * - weight_cell_mismatch
      - a write of each value and a hold through compute periods, 16 seeds at sf_cold and fs_hot
      - no cell in error
-     - no cell in error in 32 runs; the slowest write of all sixteen cells through wl_all took 0.41 ns (schematic)
+     - no cell in error in 32 runs (extracted rows, clean-clone CI run of commit 262be39); with schematic rows the slowest write of all sixteen cells through wl_all took 0.41 ns
    * - latch_window_mismatch
      - 0.80, 0.56 and 0.32 V, 10 mV inside and outside each window threshold, 16 seeds at slow_cold and fast_hot
      - no wrong decision
@@ -295,7 +295,7 @@ These rows run with fixed seeds in the sign-off of the clean-clone CI run of 202
      - sigma at most 2 mV
      - sigma 1.62, 1.10 and 1.25 mV worst, 0.38 mV of margin at 0.32 V and slow_cold (schematic)
 
-Three blocks whose accuracy rests on matching were also run with 16 seeds outside the sign-off (runs of 2026-12-26). The open-loop gain of the cascoded core at its hot corners is 66.83 to 67.43 dB at out = 0.32 V and 68.31 to 68.91 dB at 0.8 V at fast_hot, and 67.51 to 68.27 dB and 67.34 to 68.39 dB at fs_hot (open_loop, extracted core). One row delivers 11.94 to 12.05 fC at sf_cold and 11.95 to 12.05 fC at fs_hot for a weight of one (sigma 0.030 fC, 0.25 %), every seed wrote both values, and a zero-weight row delivers under 0.009 fC (row_charge, schematic). Cf over twenty row units is 0.9967 to 1.0068 at typical (sigma 0.23 %, feedback_cap, schematic), so a row's step spreads by about 0.07 mV from seed to seed.
+Three blocks whose accuracy rests on matching were also run with 16 seeds outside the sign-off (runs of 2026-12-26). The open-loop gain of the cascoded core at its hot corners is 66.83 to 67.43 dB at out = 0.32 V and 68.31 to 68.91 dB at 0.8 V at fast_hot, and 67.51 to 68.27 dB and 67.34 to 68.39 dB at fs_hot (open_loop, extracted core). One row delivers 11.94 to 12.05 fC at sf_cold and 11.95 to 12.05 fC at fs_hot for a weight of one (sigma 0.030 fC, 0.25 %), every seed wrote both values, and a zero-weight row delivers under 0.009 fC (row_charge, schematic). The drawn row delivers 12.13 to 12.26 fC at sf_cold and at fs_hot (sigma 0.035 fC), every seed wrote both values, and a zero-weight row delivers 0.007 to 0.018 fC (row_charge with 16 seeds, runs of 2026-12-26 on commit 262be39, extracted row). Cf over twenty row units is 0.9967 to 1.0068 at typical (sigma 0.23 %, feedback_cap, schematic), so a row's step spreads by about 0.07 mV from seed to seed.
 
 Review of the model, the sequencer and the flow
 -----------------------------------------------
@@ -431,3 +431,30 @@ The landed reset and offset work was run again in a clean clone and its benches 
      - minor
      - Both documents say that the 27 C figure is computed and how it compares with a run at the chosen code. The datasheet states the minimum clk high time with its run.
      - 27 C at the chosen code on seeds 1 to 3 at typical: within 4.4 uV of the computed figure after either history (run of 2026-12-26, extracted core). Memory bench at 2 pF with clk high for 40, 42.5 and 45 ns: 0.57 mV at 40 ns and fs_hot, 0.25 mV worst at 42.5 ns and 0.29 mV worst at 45 ns (runs of 2026-12-26, extracted core).
+
+The drawn row and Cf against the plan's budgets
+-----------------------------------------------
+
+The plan's drawn column sets budgets for the summing node, the ladder's tap, the column's area and the CPU time of extracted blocks. The row and Cf are the first blocks of the column drawn after the op-amp core, and the budgets that they touch were read from their extracted netlists and their runs, in the clean-clone CI run of 2026-12-26 on commit 262be39 unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - Budget
+     - Plan
+     - Drawn row and Cf
+   * - Summing node's parasitic capacitance
+     - at most 60 fF in all
+     - 0.556 fF a row (8.9 fF for sixteen) and 8.3 fF in Cf, apart from the plates' own coupling, each held by a row of the project's own to a sixth of the budget. The whole summing node measures 853 fF at typical (switch_charge), of which about 730 fF are the extracted units and Cf, so the op-amp's input pair, the undrawn switches and their estimated wiring hold about 120 fF, twice the plan's budget. That budget stays open for the drawing of the rest of the column.
+   * - Coupling of the summing node to a switching line
+     - below 0.05 fF a line
+     - 0.0061 fF to rx, the largest in a row, and none to the lines that run through all sixteen rows (rows of the project's own at 0.05 and 0.003 fF). The row's clocked lines stay at least 15 um from sum.
+   * - Row pitch and column area
+     - a pitch of about 4.5 um for the unit plus the cell and driver, the column within about 60 by 220 um
+     - 5.10 um pitch, set by the unit's 4.8 um bottom plate, 26.13 um wide, so sixteen rows take 26.13 by 81.6 um. Cf takes 32.98 by 41.64 um with its ring of dummies.
+   * - Extracted CPU
+     - each drawn block's extraction measured in CPU a period before it joins the column's benches
+     - One simulated 100 ns period of the whole column (power bench at typical) took 23.05 CPU-seconds with schematic rows, 28.82 with the first drawn row, whose 8u and 2u devices were drawn in 1u fingers (32 transistors against the schematic's 20), and 18.05 with the row drawn in 21 transistors (runs of 2026-12-26 on commits a02bba9, b9151a1 and 262be39; the first two ran side by side). The clean-clone CI runs took 8177 and 6176 CPU-seconds with the two drawings of the row.
+
+The zero-weight row was the one case that the extraction turned into a failure: the plate gate's own strips coupled rx onto a floating plate and moved it by 0.17 to 0.19 fC, against a row of the project's own at 0.06 fC, and the column bench read up to 4.47 mV low at typical. A drawn drive_b line under the plate cancels it (design notes, 'Zero-weight row moved by its own plate gate').

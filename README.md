@@ -37,66 +37,89 @@ The column is hand-written SPICE in sg13_lv MOS, rsil and cap_cmim, and runs fro
 
 ## Results
 
-The figures below come from the sign-off run of 2026-12-26 (`signoff run signoff/wheelsum.toml`, run by `make test` in a clean clone of commit bbcf315 with an empty HOME), at the corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 85 C), sf_cold (sf, 1.08 V, 0 C) and fs_hot (fs, 1.08 V, 85 C). In the rows marked extracted core, the op-amp is its extracted layout (with wiring capacitance) and every other block is its schematic. The rows marked schematic simulate blocks that are not drawn. Rows marked model come from the real-number model in Verilator against the column with the extracted core, and rows marked logic from the sequencer's Verilator bench, its Icarus reset test and its stock OpenROAD flow. clk is high for 45 ns (reset) and low for 55 ns (compute) in every bench, except that the settling bench holds clk low after its first reset and reset_recharge holds its second reset, so that each judges against a settled level.
+The figures below come from the sign-off runs of 2026-12-26 (`signoff run` on each configuration in signoff/, run by `make test` in a clean clone of commit 262be39 with an empty HOME), at the corners of the specification: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C), fast_hot (ff, 1.32 V, 85 C), sf_cold (sf, 1.08 V, 0 C) and fs_hot (fs, 1.08 V, 85 C). In the rows marked extracted, the op-amp core, the sixteen rows and Cf are their extracted layouts (with wiring capacitance), and every other block (the integrator's switches, the trim ladder, the latch with its threshold select, the phase generator, the test control and the write driver) is its schematic with estimated wire loads. Rows marked schematic simulate only blocks that are not drawn. Rows marked model come from the real-number model in Verilator, with its parameters from block benches on the same extracted blocks, against the extracted column, and rows marked logic from the sequencer's Verilator bench, its Icarus reset test and its stock OpenROAD flow. clk is high for 45 ns (reset) and low for 55 ns (compute) in every bench, except that the settling bench holds clk low after its first reset and reset_recharge holds its second reset, so that each judges against a settled level.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Phase margin, compute phase | at least 55 deg | 59.8 deg | fast_hot | extracted core |
-| Phase-margin spread over the five corners | at most 12 deg (stretch 8) | 3.1 deg | | extracted core |
-| Phase margin in reset | at least 45 deg | 47.3 deg | fast_hot | extracted core |
-| Settling to 3 mV of a 480 mV step | at most 60 ns (stretch 40) | 26.6 ns | fs_hot | extracted core |
-| INL, counts 0 to 16 | at most 7.5 mV | 0.18 mV | fast_hot | extracted core |
-| Offset after trim, 0 to 85 C, 16 seeds | at most 2 mV | 0.43 mV | typical, seed 9, 85 C, after a full-scale conversion | extracted core |
-| Offset before trim, 27 C, 16 seeds | reported | −0.28 to +0.03 mV | typical | extracted core |
-| Compute-mode power | at most 0.35 mW | 0.143 mW | typical | extracted core |
-| Output error, random weights and inputs | at most 15 mV | 0.31 mV | typical, pattern set 3 | extracted core |
-| Output error, written weights and directed counts | at most 15 mV | 1.11 mV | fast_hot | extracted core |
-| Wrong self-test decisions | 0 | 0 | every corner | extracted core |
-| Model against a scrambled transistor record of counts 0 to 16 | at most 5 mV | 0.35 mV | fs_hot | model and extracted core |
+| Phase margin, compute phase | at least 55 deg | 59.9 deg | fast_hot | extracted |
+| Phase-margin spread over the five corners | at most 12 deg (stretch 8) | 3.1 deg | | extracted |
+| Phase margin in reset | at least 45 deg | 46.9 deg | fast_hot | extracted |
+| Settling to 3 mV of a 480 mV step | at most 60 ns (stretch 40) | 27.4 ns | fs_hot | extracted |
+| INL, counts 0 to 16 | at most 7.5 mV | 0.20 mV | fast_hot | extracted |
+| Offset after trim, 0 to 85 C, 16 seeds | at most 2 mV | 0.43 mV | typical, seed 9, 85 C, after a full-scale conversion | extracted |
+| Offset before trim, 27 C, 16 seeds | reported | −0.31 to −0.04 mV | typical | extracted |
+| Compute-mode power | at most 0.35 mW | 0.142 mW | typical | extracted |
+| Output error, random weights and inputs | at most 15 mV | 0.81 mV | typical, pattern set 2 | extracted |
+| Output error, written weights and directed counts | at most 15 mV | 1.81 mV | fast_hot | extracted |
+| Wrong self-test decisions | 0 | 0 | every corner | extracted |
+| Model against a scrambled transistor record of counts 0 to 16 | at most 5 mV | 0.37 mV | fs_hot | model and extracted |
 | Failed checks of the sequencer bench | 0 | 0 | | logic |
 | Sequencer outputs unknown after reset | 0 | 0 | | logic |
 | Routing and antenna violations of the sequencer | 0 | 0 | | logic |
 | Sequencer setup and hold slack, 5 % derate | at least 0 | 24.452 and 0.119 ns | slow and fast | logic |
 
-Every accuracy figure includes the first conversion after the simulator's operating point. The offset is judged at zero rows after a zero and after a full-scale conversion, at 0, 27 and 85 C, and the worse counts. At 0 and 85 C the column runs at the chosen code. At 27 C the figure after trim is computed, not simulated: it is the untrimmed output moved by the chosen code times the ladder step measured in the same run. A run at the chosen code and 27 C on seeds 1 to 3 at typical agreed with it within 4.4 uV after either history (run of 2026-12-26, extracted core). The INL takes the counts in a fixed shuffle, each after one at least five counts away and with the previous count off any line in the count, against the line through counts 0 and 16. Before trim the offset is the integrator's own, -0.17 mV at typical with nominal devices, of which the 0.096 fC that the reset's switches leave gives -0.24 mV, the finite gain's shift of the summing node -0.06 mV, and the op-amp's bias line, still recovering at the sampling instant, +0.12 mV (switch_charge in the model bench of the same sign-off run, extracted core).
+Every accuracy figure includes the first conversion after the simulator's operating point. The offset is judged at zero rows after a zero and after a full-scale conversion, at 0, 27 and 85 C, and the worse counts. At 0 and 85 C the column runs at the chosen code. At 27 C the figure after trim is computed, not simulated: it is the untrimmed output moved by the chosen code times the ladder step measured in the same run. A run at the chosen code and 27 C on seeds 1 to 3 at typical agreed with it within 4.4 uV after either history (run of 2026-12-26 with the extracted core and schematic rows). The INL takes the counts in a fixed shuffle, each after one at least five counts away and with the previous count off any line in the count, against the line through counts 0 and 16. Before trim the offset is the integrator's own, -0.18 mV at typical with nominal devices (switch_charge in the model bench of the same sign-off run, extracted).
+
+The output's gain is set by the drawn row's charge over the drawn Cf. The row delivers 1.39 to 1.71 % more charge than a kit unit stepped by vref and Cf lies 1.15 to 1.40 % above twenty kit units, because every unit's top plate also couples to the edge of its own bottom plate, so a row steps the output by 30.07 to 30.09 mV instead of 30 mV. That 0.3 % moves a full-scale output by about 1.4 mV, and the output errors above rose from 0.31 and 1.11 mV with schematic rows and Cf (sign-off run of commit bbcf315).
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Memory of the previous conversion, and the first conversion against a later one, 2 pF on ibias | at most 0.5 mV | 0.22 mV | fast_hot | extracted core |
-| Output at the sampling instant against its settled value, full-scale step | at most 3 mV | 0.032 mV | fast_hot | extracted core |
-| Offset after trim, 0 to 85 C, 16 seeds, after either previous count | at most 1 mV | 0.43 mV | typical, seed 9, 85 C | extracted core |
-| Model against transistors at typical, the row the model fault is judged on | at most 5 mV | 0.21 mV | typical | model and extracted core |
+| Memory of the previous conversion, and the first conversion against a later one, 2 pF on ibias | at most 0.5 mV | 0.24 mV | fast_hot | extracted |
+| Output at the sampling instant against its settled value, full-scale step | at most 3 mV | 0.031 mV | fast_hot | extracted |
+| Offset after trim, 0 to 85 C, 16 seeds, after either previous count | at most 1 mV | 0.43 mV | typical, seed 9, 85 C | extracted |
+| Model against transistors at typical, the row the model fault is judged on | at most 5 mV | 0.19 mV | typical | model and extracted |
+| Row step, the extracted row's charge over the extracted Cf | 29.7 to 30.3 mV | 30.07 to 30.09 mV | slow_cold to fast_hot | extracted row and Cf |
 | Op-amp open-loop gain at out = 0.32 V | at least 66 dB | 67.06 dB | fast_hot | extracted core |
 | Op-amp open-loop gain at out = 0.8 V | at least 66 dB | 67.67 dB | fs_hot | extracted core |
 | Lead zero over gm1/Cc | 1.0 to 1.4 | 1.12 to 1.28 | slow_cold to fast_hot | extracted core |
 | Lead zero over gm1/Cc, 16 seeds | 1.0 to 1.4 | 1.05 to 1.35 | slow_cold to fast_hot seed 16 | extracted core |
-| Phase margin, compute phase, 16 seeds | at least 55 deg | 62.1 deg | typical, seed 1 | extracted core |
-| Weight cells in error after write and hold, 16 seeds | 0 | 0 | sf_cold and fs_hot | schematic |
+| Phase margin, compute phase, 16 seeds | at least 55 deg | 61.7 deg | typical, seed 6 | extracted |
+| Weight cells in error after write and hold, 16 seeds | 0 | 0 | sf_cold and fs_hot | extracted rows |
 | Self-test latch, wrong decisions 10 mV about each window threshold, 16 seeds | 0 | 0 | slow_cold and fast_hot | schematic |
 | Self-test latch offset sigma at 0.32, 0.56 and 0.80 V, 16 seeds | at most 2 mV | 1.62 mV | 0.32 V, slow_cold | schematic |
 | Sequencer outputs off their expected values under reset, a reset while clk is high included | 0 | 0 | | logic |
 
-The memory figure is the largest of four differences at each corner: zero, half and full-scale outputs after a full-scale conversion against the same after a zero one, and the first conversion after the operating point against a zero after a zero. With 2 pF on the ibias pin, the worst of 0.5 to 10 pF in runs of the earlier op-amp, it is 0.20, 0.21, 0.22, 0.20 and 0.17 mV at typical, slow_cold, fast_hot, sf_cold and fs_hot. With the earlier 30 ns reset the same difference was 1.1 mV at typical and 3.2 mV at fs_hot (doc/design_notes.rst, 'Memory of the previous conversion').
+The memory figure is the largest of four differences at each corner: zero, half and full-scale outputs after a full-scale conversion against the same after a zero one, and the first conversion after the operating point against a zero after a zero. With 2 pF on the ibias pin, the worst of 0.5 to 10 pF in runs of the earlier op-amp, it is 0.20, 0.22, 0.24, 0.20 and 0.17 mV at typical, slow_cold, fast_hot, sf_cold and fs_hot. With the earlier 30 ns reset the same difference was 1.1 mV at typical and 3.2 mV at fs_hot (doc/design_notes.rst, 'Memory of the previous conversion').
 
 The settling bench holds clk low after its reset and takes the settled output as the mean over 180 to 200 ns. The settling time is the last crossing of 3 mV about that value, and the sample error is the output at 98 ns, where the load samples it in a 100 ns period, against that value.
 
-The drawn core alone is judged by `signoff run signoff/opamp.toml`: DRC with no error, an LVS match, an area of 1107.1 um2 and a compute-phase phase margin of the core in its feedback network of 59.8 deg at worst, at fast_hot (core_loopgain, extracted core). Its verdict is SIGNOFF PASS.
+### Drawn blocks
+
+Each drawn block is also judged alone by a configuration of its own, with DRC (the kit's KLayout deck), LVS and extraction. All three gave SIGNOFF PASS in the same CI run.
+
+| Block | Size | Area | Rows of the block alone (five corners, extracted) |
+|---|---|---|---|
+| opamp (signoff/opamp.toml) | | 1107.1 um2 | compute-phase phase margin of the core in its feedback network 58.9 deg at worst (fast_hot; at least 55) |
+| column_row (signoff/column_row.toml) | 26.13 by 5.10 um | 133.3 um2 | charge for a weight of one 11.03 (fast_hot) to 13.36 fC (slow_cold), within 10.5 to 13.5; for a weight of zero -0.006 to +0.012 fC, within 0.06; charge over a kit unit times vref 1.014 to 1.017, within 1.00 to 1.02 |
+| feedback_cap (signoff/feedback_cap.toml) | 32.98 by 41.64 um | 1373.3 um2 | 366.6 (fast_hot) to 444.2 fF (slow_cold), within 360 to 449; over twenty kit units 1.012 to 1.014, within 1.00 to 1.02 |
+
+From the extracted netlists (the same at every corner), sum couples at most 0.0061 fF to a line that moves in the row (rx) and none to the lines that run through all sixteen rows (at most 0.05 and 0.003 fF), and its other wiring capacitance is 0.556 fF a row and 8.3 fF in Cf (at most 0.625 and 10 fF, a sixth of the summing node's 60 fF budget for each).
 
 ![op-amp core](doc/opamp_layout.png)
 
-The picture is made from the built GDS by `make picture`. The input pair sits in two rows of four 4u/1u units (ABBA over BAAB) with end dummies and its two pmos cascodes to the left of the lower row, under the row of 10u/1u bias units, which the cascode bias's unit m12 leads. Cc fills the right half, and the Rc and M9 units (Rc, M9, M9, Rc), the mirror (ABBA) with its nmos cascodes and their bias replica beside it, and the second stage with M10 beside M6 lie below it.
+The input pair sits in two rows of four 4u/1u units (ABBA over BAAB) with end dummies and its two pmos cascodes to the left of the lower row, under the row of 10u/1u bias units, which the cascode bias's unit m12 leads. Cc fills the right half, and the Rc and M9 units (Rc, M9, M9, Rc), the mirror (ABBA) with its nmos cascodes and their bias replica beside it, and the second stage with M10 beside M6 lie below it.
 
-By design the trim reaches -8.0 mV at code 0 and +7.5 mV at code 31 in nominal steps of 0.5 mV, since five bits give 32 levels about code 16. With the ladder step of the transistors (0.4924 mV at typical) the model's trim sweep gives -7.88 to +7.39 mV about code 16 (`make model-records`, model, run of 2026-12-26).
+![column row](doc/column_row_layout.png)
 
-The verdict of the column's run is SIGNOFF PASS. signoff/pending holds one row, the multi-column macro that shares the replica bias, which is not built yet. The four planted faults are caught: the short S_cmp nmos by the phase margin at slow_cold (54.55 deg), one row wired to its neighbour's input by the model agreement at typical (30.06 mV, with every block parameter unchanged), the sequencer expecting the wrong value against the low threshold by its bench (24 failed checks), and the moved drain of the input pair by LVS of the drawn core.
+The row holds, from left to right, the input select and the row-phase gate in a vdd well, the output stage's pmos in a well of its own on vref with its nmos below, and the weight cell under the unit capacitor, whose Metal5 bottom plate covers the cell. test, pattern_bit, row, vref, bl, vdd, vss and blb run through on Metal2 and sum on TopMetal1 over the unit, so rows stack by abutment. A Metal4 line from the row-phase gate's output ends under the bottom plate, so that a floating zero-weight plate receives from it the opposite of what rx couples onto it (doc/design_notes.rst, 'Zero-weight row moved by its own plate gate'). A stack of sixteen rows passed the kit's DRC and matched sixteen instances in LVS, in a check run by hand, not in CI.
 
-The whole CI run (`.ci/run`, a clean clone of commit 16576ac beside the shared documents, with an empty HOME, on 8 cores on 2026-12-26, with a wrapper around ngspice on the PATH that logged each run's CPU time) took 13 min 45 s (825 s) of wall time and 5825 CPU-seconds (1.62 CPU-hours: 5768.5 s user and 56.2 s system of its children, as bash's `times` at the end of .ci/run printed them), against a budget of 2.5 CPU-hours (9,000 CPU-seconds) for a machine with 2 cores. Its verdicts were SIGNOFF PASS on both configurations, with the lock compared, and every figure equal to the run of commit bbcf315 above, whose benches differ only in how the Tcl scripts and the integrator benches type out the same stimulus (935 s and 6507 CPU-seconds). The run of commit e8196bf between them took 895 s and 6344 CPU-seconds with the same figures. The run of commit 65c73cf, whose benches differ only in taking the column benches' output error as printed, took 831 s and 5804 CPU-seconds and failed on that one row, whose 0.307 mV the sign-off read as a wrong unit. Earlier clean-clone runs took 4983 CPU-seconds (commit 05160ff), 8307 (d71ea07) and 9638 (bbad3d9, on another machine), so the CPU time of one set of benches differs widely between runs, and the budget is kept with that spread in mind. Each bench's share is in doc/design_notes.rst ('Sign-off run time').
+![feedback capacitor](doc/feedback_cap_layout.png)
+
+Cf is a 4 by 5 array of the row's unit inside a ring of dummy units on vss, at one 5.3 um pitch. The summing-node plates are the units' top plates, joined by TopMetal2 lines, and the bottom plates join at the outer edges of each column of units and leave on Metal4 at the foot.
+
+The pictures are made from the built GDS by `make picture`.
+
+By design the trim reaches -8.0 mV at code 0 and +7.5 mV at code 31 in nominal steps of 0.5 mV, since five bits give 32 levels about code 16. With the ladder step of the transistors (0.4924 mV at typical) the model's trim sweep gives -7.88 to +7.39 mV about code 16 (`make model-records`, model, run of 2026-12-26 on commit 262be39).
+
+The verdict of the column's run is SIGNOFF PASS. signoff/pending holds one row, the multi-column macro that shares the replica bias, which is not built yet. The four planted faults are caught: the short S_cmp nmos by the phase margin at slow_cold, one row wired to its neighbour's input by the model agreement at typical (with every block parameter unchanged), the sequencer expecting the wrong value against the low threshold by its bench, and the moved drain of the input pair by LVS of the drawn core.
+
+The whole CI run (`.ci/run`, a clean clone of commit 262be39 beside the shared documents, with an empty HOME, on 8 cores on 2026-12-26, with a wrapper around ngspice on the PATH that logged each run's CPU time) took 14 min 39 s (879 s) of wall time and 6176 CPU-seconds (1.72 CPU-hours: 6115.0 s user and 61.5 s system of its children, as bash's `times` at the end of .ci/run printed them), against a budget of 2.5 CPU-hours (9,000 CPU-seconds) for a machine with 2 cores. Its verdicts were SIGNOFF PASS on all four configurations, with the lock compared. The run of commit b9151a1 before it, whose row was drawn with 32 transistors for the schematic's 20, took 1171 s and 8177 CPU-seconds with figures within 0.03 mV, 0.5 deg and 0.16 ns of these, and the last run with schematic rows and Cf (commit 16576ac) took 825 s and 5825 CPU-seconds. Earlier clean-clone runs of one set of benches took from 4983 to 9638 CPU-seconds on two machines, so the budget is kept with that spread in mind. Each bench's share is in doc/design_notes.rst ('Sign-off run time').
 
 ## Getting started
 
-The machine needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl 8.6 with tcllib, make, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an open item of signoff/pending.
+The machine needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Tcl 8.6 with tcllib, make, Verilator, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, xschem 3.4, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an open item of signoff/pending.
 
 Run the whole column at typical, printing each conversion's count and output:
 
@@ -106,9 +129,11 @@ Run the project's tests, then the whole sign-off on each configuration in signof
 
     make test
 
-`make layout` writes build/gds/opamp.gds from layout/opamp.py, `make rules` measures LU.b and the wide-metal spacing on it with layout/rule_check.py, and `make crossings` runs each block's shortest bench at the crossings of the ranges (benches/crossings.toml), outside the sign-off. The layout scripts run in `$PYTHON_EXE`, which must import the klayout module, and the machine also needs KLayout, Magic and Netgen for the sign-off's DRC, LVS and extraction.
+`make layout` writes build/gds/opamp.gds, column_row.gds and feedback_cap.gds from the scripts in layout/, `make rules` measures LU.b and the wide-metal spacing on each with layout/rule_check.py, and `make crossings` runs each block's shortest bench at the crossings of the ranges (benches/crossings.toml), outside the sign-off. The layout scripts run in `$PYTHON_EXE`, which must import the klayout module, and the machine also needs KLayout, Magic and Netgen for the sign-off's DRC, LVS and extraction.
 
 `make logic` reads the model and the sequencer in Verilator before any bench builds them. `make model-records` runs the model's long random record and its trim sweep at the typical corner's parameters, `make noise` prints the noise estimate at the five corners, and `make plots` draws the datasheet's plots into doc/ from fresh bench runs (it needs gnuplot).
+
+xschem/column.sym is an xschem symbol of the column, its pins in the order of the column's .subckt line and grouped as in the datasheet's pins table. It is placed in a schematic of the kit's xschem setup when xschem starts with the kit's xschemrc ($PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc), PDK=ihp-sg13g2 and XSCHEM_USER_LIBRARY_PATH naming the project's xschem folder, and the simulation deck includes circuits/column.sp. tests/xschem_symbol_test.tcl netlists a schematic with the symbol in xschem's batch mode and checks the instance's pins against that .subckt line.
 
 `make design-review-runs` repeats the short runs of the design review (switch on-resistance, latch decisions, ladder taps, reset recharge, bias point), and `signoff sim signoff/wheelsum.toml BENCH --corner CORNER` runs one bench at one corner.
 
