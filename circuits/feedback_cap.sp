@@ -1,5 +1,6 @@
 .subckt feedback_cap sum top vss
-* twenty units of the row capacitor, so the step per row is exactly one twentieth of vref
+* vss holds the drawn array's ring of dummy units, which LVS drops as shorted devices
+* twenty units of the row capacitor, so a row steps the output by one twentieth of vref
 xu1 sum top cap_cmim w=3.6u l=3.6u
 xu2 sum top cap_cmim w=3.6u l=3.6u
 xu3 sum top cap_cmim w=3.6u l=3.6u

@@ -250,7 +250,7 @@ Kit xschem setup under another kit
    Cause: the machine sets PDK to another kit, and the kit's xschemrc takes its own folder from PDK, so xschem in batch mode stopped when the rc file sourced a folder of the wrong kit. xschem also exits with status 10 when its own electrical rule check finds an undriven input. Fix: the symbol test runs xschem with PDK=ihp-sg13g2, HOME inside its own build folder and XSCHEM_USER_LIBRARY_PATH on xschem/, and labels each pin of its schematic with ipin, opin or iopin by the pin's direction.
 
 Row drawn in narrow fingers
-   Cause: the first drawing of the row split its 8u output pmos into eight 1u fingers and its 2u devices into 1u fingers, since a 1u finger fits the tiers of a 5.10 um row upright. Magic extracts every finger as a transistor of its own, so the extracted row had 32 transistors where the schematic has 20, and every whole-column bench became about 25 % slower (one 100 ns period of the power bench at typical: 28.82 CPU-seconds against 23.05 with schematic rows, runs of 2026-12-26 side by side), which took the clean-clone CI run of commit b9151a1 to 8177 CPU-seconds, within a tenth of the 9,000 budget. Fix: the output pmos is two 4u fingers and the row-phase gate's devices 2u fingers, each pair on a shared drain and turned on its side, the output nmos one 2u finger, so the extracted row has 21 transistors in the same outline. The period took 18.05 CPU-seconds, and the clean-clone CI run of commit 262be39 6176 CPU-seconds.
+   Cause: the first drawing of the row split its 8u output pmos into eight 1u fingers and its 2u devices into 1u fingers, since a 1u finger fits the tiers of a 5.10 um row upright. Magic extracts every finger as a transistor of its own, so the extracted row had 32 transistors where the schematic has 20, and every whole-column bench became about 25 % slower (one 100 ns period of the power bench at typical: 28.82 CPU-seconds against 23.05 with schematic rows, runs of 2026-12-26 side by side), which took the clean-clone CI run of commit b9151a1 to 8177 CPU-seconds, within a tenth of the 9,000 budget. Fix: the output pmos is two 4u fingers and the row-phase gate's devices 2u fingers, each pair on a shared drain and turned on its side, the output nmos one 2u finger, so the extracted row has 21 transistors in the same outline. The period then took 18.05 CPU-seconds in a run alone, and the clean-clone CI run of commit 262be39 6176 CPU-seconds.
 
 Well spacing that the deck did not report
    Cause: in the redrawn row the vdd and vref wells stood 1.78 um apart, under the 1.8 um of NW.b1 for wells on different nets, and the kit's DRC deck as the sign-off runs it reported no error. Why the deck passed that gap was not examined. Fix: the output stage moved so that the gap is 1.88 um, measured by hand on the layout, and layout/column_row.py keeps the reason beside the placement.
