@@ -112,7 +112,17 @@ def centres(cell, name, x):
     return sorted({round(x + polygon.bbox().center().x * layout.dbu, 3) for polygon in shapes.each()})
 
 
-class Mos:
+class Placed:
+    """strip and gate centres of a drawn transistor, read back from its cell"""
+
+    def strip(self, i):
+        return self.strips[i]
+
+    def gate(self, i):
+        return self.gates[i]
+
+
+class Mos(Placed):
     """an SG13_dev transistor whose strip and gate positions are read back from the drawn cell"""
 
     def __init__(self, kind, w, l, ng, x, y):
@@ -122,12 +132,6 @@ class Mos:
         self.strips, self.gates = centres(cell, "Cont", x), centres(cell, "GatPoly", x)
         self.bottom, self.top = y + activ.bottom, y + activ.top
         self.right = x + activ.right
-
-    def strip(self, i):
-        return self.strips[i]
-
-    def gate(self, i):
-        return self.gates[i]
 
     def poly_to(self, i, y):
         """gate poly run out from the Activ edge to y"""
@@ -150,7 +154,7 @@ class Mos:
         stack(self.strips[i], y, 1, upper)
 
 
-class Turned:
+class Turned(Placed):
     """an SG13_dev transistor turned so that its width runs along the row, strips and gates read back as y"""
 
     def __init__(self, kind, w, l, ng, right, y):
@@ -161,12 +165,6 @@ class Turned:
         self.l = l
         self.left, self.right, self.bottom, self.top = activ.left, activ.right, activ.bottom, activ.top
         self.strips, self.gates = rows(cell, "Cont", turn), rows(cell, "GatPoly", turn)
-
-    def strip(self, i):
-        return self.strips[i]
-
-    def gate(self, i):
-        return self.gates[i]
 
     def pad(self, i, x):
         """gate poly run out from the Activ end to a contact at x"""
