@@ -295,7 +295,7 @@ These rows run with fixed seeds in the sign-off of the clean-clone CI run of 202
      - sigma at most 2 mV
      - sigma 1.62, 1.10 and 1.25 mV worst, 0.38 mV of margin at 0.32 V and slow_cold (schematic)
 
-Three blocks whose accuracy rests on matching were also run with 16 seeds outside the sign-off (runs of 2026-12-26). The open-loop gain of the cascoded core at its hot corners is 66.83 to 67.43 dB at out = 0.32 V and 68.31 to 68.91 dB at 0.8 V at fast_hot, and 67.51 to 68.27 dB and 67.34 to 68.39 dB at fs_hot (open_loop, extracted core). One row delivers 11.94 to 12.05 fC at sf_cold and 11.95 to 12.05 fC at fs_hot for a weight of one (sigma 0.030 fC, 0.25 %), every seed wrote both values, and a zero-weight row delivers under 0.009 fC (row_charge, schematic). The drawn row delivers 12.13 to 12.26 fC at sf_cold and at fs_hot (sigma 0.035 fC), every seed wrote both values, and a zero-weight row delivers 0.007 to 0.018 fC (row_charge with 16 seeds, runs of 2026-12-26 on commit 262be39, extracted row). Cf over twenty row units is 0.9967 to 1.0068 at typical (sigma 0.23 %, feedback_cap, schematic), so a row's step spreads by about 0.07 mV from seed to seed.
+Three blocks whose accuracy rests on matching were also run with 16 seeds outside the sign-off (runs of 2026-12-26). The open-loop gain of the cascoded core at its hot corners is 66.83 to 67.43 dB at out = 0.32 V and 68.31 to 68.91 dB at 0.8 V at fast_hot, and 67.51 to 68.27 dB and 67.34 to 68.39 dB at fs_hot (open_loop, extracted core). One row delivers 11.94 to 12.05 fC at sf_cold and 11.95 to 12.05 fC at fs_hot for a weight of one (sigma 0.030 fC, 0.25 %), every seed wrote both values, and a zero-weight row delivers under 0.009 fC (row_charge, schematic). The drawn row delivers 12.13 to 12.26 fC at sf_cold and at fs_hot (sigma 0.035 fC), every seed wrote both values, and a zero-weight row delivers 0.007 to 0.018 fC (row_charge with 16 seeds, runs of 2026-12-26 on commit 262be39, extracted row). The drawn Cf spreads by a sigma of 0.24 to 0.29 fF (0.065 %) over 16 seeds at typical, slow_cold and fast_hot (feedback_cap, runs of 2026-12-26 on commit a6ba723, extracted array). Its ratio to twenty kit units then reads 1.007 to 1.022, and the row's ratio to a kit unit 1.006 to 1.019, because each bench's single reference unit carries a mismatch of its own (sigma 0.27 %); the rows on both ratios are judged without mismatch. Cf over twenty row units is 0.9967 to 1.0068 at typical (sigma 0.23 %, feedback_cap, schematic), so a row's step spreads by about 0.07 mV from seed to seed.
 
 Review of the model, the sequencer and the flow
 -----------------------------------------------
