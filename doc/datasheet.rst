@@ -86,8 +86,10 @@ Operating conditions
      - tt, ss, ff, sf, fs
      - typical, slow_cold, fast_hot, sf_cold, fs_hot
    * - Sampling load on out
-     - 200 fF
-     - cap_cmim in every bench
+     - 200 fF, on out from the clk fall to the sampling instant at least
+     - cap_cmim, on out throughout, in every bench
+
+The figures do not cover a load that joins out after the clk fall while holding another voltage, such as a sampler that holds its last sample and starts its next track late in the compute phase.
 
 The corners are typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, wcs rsil and cap_cmim), fast_hot (ff, 1.32 V, 85 C, bcs rsil and cap_cmim), sf_cold (sf, 1.08 V, 0 C) and fs_hot (fs, 1.08 V, 85 C). The benches feed the supply, references, clock and inputs through source impedances with 0.2 ns edges.
 
@@ -107,7 +109,7 @@ A conversion takes one period of clk. The phase generator derives the switch pha
    * - clk falls
      - S_rst opens, then S_pre, then S_cmp closes and the rows whose weight and input are one step to vref.
    * - next clk rise
-     - the output has settled and is sampled by the load (the benches read it at 98 ns of the period).
+     - the output has settled and is sampled by the load, which must have been on out since the clk fall (the benches keep it on out throughout and read the output at 98 ns of the period).
 
 clk must be high for at least 45 ns, the high time of every sign-off bench. A shorter reset leaves the summing node short of its final level when S_rst opens, and the next output then depends on the previous count. With 2 pF on the ibias pin the memory bench gives 0.22 mV at 45 ns (fast_hot), 0.28 mV at 42.5 ns (fast_hot) and 0.31 mV at 40 ns (fs_hot), against 0.5 mV (memory bench at the five corners, the sign-off run of commit bbcf315 for 45 ns and runs of 2026-12-26 for the others, extracted core). Only the memory row was run below 45 ns, so the datasheet's figures hold for 45 ns.
 
@@ -224,7 +226,7 @@ The figures below come from the sign-off run of the clean-clone CI run of 2026-1
    * - Phase-margin spread over the five corners
      - at most 12 deg
      - 3.1 deg
-     - five corners
+     - between the corners' lowest margins (below the table)
      - extracted
    * - Phase margin in reset
      - at least 45 deg
@@ -336,6 +338,8 @@ The figures below come from the sign-off run of the clean-clone CI run of 2026-1
      - 0.119 ns
      - fast
      - logic, stock flow
+
+The phase-margin spread is the difference between the largest and the smallest of the five corners' lowest margins, each the least over all-one and all-zero weights at out = 0.32, 0.56 and 0.8 V. A conversion with every weight zero leaves out at 0.8 V, so the all-zero states at 0.32 and 0.56 V are never reached in use, and at four corners the lowest margin lies at one of them. The figure is therefore not how far the margin of one operating state moves over the corners: at a state that conversions reach, that spread is larger.
 
 Every accuracy figure includes the first conversion after power-up. The offset is judged at zero rows after a zero and after a full-scale conversion at 0, 27 and 85 C, and the worse counts. At 27 C the trimmed figure is computed, not simulated: it is the untrimmed output moved by the chosen code times the ladder step that the same run measures on vtrim. At 0 and 85 C the column runs at the chosen code. A run of the column at the chosen code and 27 C on seeds 1 to 3 at typical agreed with the computed figure within 4.4 uV after either history (run of 2026-12-26 with the extracted core and schematic rows). Before trim the 16 seeds lie within 0.31 mV of zero, so fifteen keep code 16 and one takes code 17, and the trim leaves at most 0.23 mV at 27 C after a zero conversion. The output after a full-scale conversion sits 0.15 to 0.21 mV lower, the memory of the previous conversion, and from 27 to 85 C the offset moves by -0.03 to +0.06 mV, since the op-amp's gain of at least 67 dB leaves the finite-gain shift small (design notes, 'Offset drift to 85 C'). The INL takes the counts in the fixed shuffle 9, 4, 10, 16, 8, 3, 12, 1, 15, 0, 5, 13, 6, 11, 2, 14, 7, in which each follows one at least five counts away and the previous count does not follow the count along a line, so the end-point line cannot take the memory of the previous conversion for gain.
 
