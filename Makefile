@@ -15,12 +15,15 @@ unit:
 	tclsh tests/all.tcl
 	tclsh tests/ngspice_tests.tcl
 
-# the drawn blocks, built from their scripts and never committed
-layout:
+# the drawn blocks, built from their scripts and never committed; the targets that run
+# benches build them first, since signoff/wheelsum.toml simulates them from their extraction
+GDS := build/gds/opamp.gds build/gds/column_row.gds build/gds/feedback_cap.gds
+
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
-	$(PYTHON_EXE) layout/opamp.py
-	$(PYTHON_EXE) layout/column_row.py
-	$(PYTHON_EXE) layout/feedback_cap.py
+	$(PYTHON_EXE) $<
 
 # the own measurement of LU.b and the wide-metal spacing rules
 rules: layout
@@ -40,7 +43,7 @@ logic:
 
 # only SIGNOFF PASS is signed off; OPEN means every failure is in signoff/pending
 # The configurations run side by side, each into its own log, which is printed when all are done.
-signoff:
+signoff: layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
@@ -53,7 +56,7 @@ signoff:
 	done; exit $$status
 
 # the whole column at typical: each conversion's count and output
-column:
+column: layout
 	$(SIM) column --corner typical
 	@grep -E '^count' build/signoff/wheelsum.sim.column/spec/column/typical/run.log
 
@@ -62,7 +65,7 @@ stimulus:
 	tclsh benches/inl_stimulus.tcl
 
 # each block's shortest bench at the crossings of the ranges, outside the sign-off
-crossings:
+crossings: layout
 	@mkdir -p build
 	@for corner in $(CROSSINGS); do \
 		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
@@ -73,37 +76,37 @@ crossings:
 # short runs kept from the design review
 design-review-runs: switch-ron latch-decisions latch-mismatch ladder-taps reset-recharge bias-op
 
-switch-ron:
+switch-ron: layout
 	$(SIM) switch_ron --corner slow_cold
 
-latch-decisions:
+latch-decisions: layout
 	$(SIM) latch --corner slow_cold
 
 # the review's case: 16 seeds at 10 mV of overdrive, where the first latch failed
-latch-mismatch:
+latch-mismatch: layout
 	$(SIM) latch --corner slow_cold --samples 16 --at od=0.01
 	$(SIM) latch --corner fast_hot --samples 16 --at od=0.01
 
-ladder-taps:
+ladder-taps: layout
 	$(SIM) trim_taps --corner typical --at temp=0,85
 	$(SIM) trim_taps --corner slow_cold
 	$(SIM) trim_taps --corner fast_hot
 
-reset-recharge:
+reset-recharge: layout
 	$(SIM) reset_recharge --corner slow_cold
 
-bias-op:
+bias-op: layout
 	$(SIM) bias_op --corner slow_cold --schematic
 
 # the model's records too long for the sign-off, at the typical corner's parameters
-model-records:
+model-records: layout
 	$(SIM) model --corner typical --out build/model_typical
 	tclsh benches/model_records.tcl build/model_typical/spec/model/typical/command.log build/model_records
 
 # the datasheet's pictures in doc/, drawn from fresh inl, loopgain and settling runs
-plots:
+plots: layout
 	tclsh doc/plots.tcl
 
 # compute-phase output noise and the kT/C estimates at every corner, an estimate from .noise
-noise:
+noise: layout
 	$(SIM) noise --corner typical,slow_cold,fast_hot,sf_cold,fs_hot -j 2

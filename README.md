@@ -131,7 +131,7 @@ Run the project's tests, then the whole sign-off on each configuration in signof
 
     make test
 
-`make layout` writes build/gds/opamp.gds, column_row.gds and feedback_cap.gds from the scripts in layout/, `make rules` measures LU.b and the wide-metal spacing on each with layout/rule_check.py, and `make crossings` runs each block's shortest bench at the crossings of the ranges (benches/crossings.toml), outside the sign-off. The layout scripts run in `$PYTHON_EXE`, which must import the klayout module, and the machine also needs KLayout, Magic and Netgen for the sign-off's DRC, LVS and extraction.
+`make layout` writes build/gds/opamp.gds, column_row.gds and feedback_cap.gds from the scripts in layout/ (every target that runs benches, `make column` and `make test` among them, writes them first), `make rules` measures LU.b and the wide-metal spacing on each with layout/rule_check.py, and `make crossings` runs each block's shortest bench at the crossings of the ranges (benches/crossings.toml), outside the sign-off. The layout scripts run in `$PYTHON_EXE`, which must import the klayout module, and the machine also needs KLayout, Magic and Netgen for the sign-off's DRC, LVS and extraction.
 
 `make logic` reads the model and the sequencer in Verilator before any bench builds them. `make model-records` runs the model's long random record and its trim sweep at the typical corner's parameters, `make noise` prints the noise estimate at the five corners, and `make plots` draws the datasheet's plots into doc/ from fresh bench runs (it needs gnuplot).
 
