@@ -254,3 +254,6 @@ Row drawn in narrow fingers
 
 Well spacing that the deck did not report
    Cause: in the redrawn row the vdd and vref wells stood 1.78 um apart, under the 1.8 um of NW.b1 for wells on different nets, and the kit's DRC deck as the sign-off runs it reported no error. Why the deck passed that gap was not examined. Fix: the output stage moved so that the gap is 1.88 um, measured by hand on the layout, and layout/column_row.py keeps the reason beside the placement.
+
+make column in a fresh clone
+   Cause: the drawn blocks' GDS files were written only by make layout, which make test reached first by the order of its prerequisites, so the README's first command, make column, stopped in a fresh clone at "there is no file build/gds/column_row.gds" (run of 2026-12-26 on commit 24a7383). Fix: each GDS file is a make target built from its layout script, and every target that runs benches, make column and make test's sign-off among them, has the layouts as a prerequisite (commit 8d5802b).
