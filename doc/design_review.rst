@@ -29,7 +29,7 @@ Plan review
      - A zero placed for the all-ones crossover leaves the all-zeros and reset loops crossing far above it.
      - serious
      - The zero is set against gm1/Cc and the loop is judged at both patterns and in reset. A row of the project's own holds the zero between 1.0 and 1.4 gm1/Cc.
-     - Phase-margin rows: each corner's lowest margin over all-one and all-zero weights at out = 0.32, 0.56 and 0.8 V lies within 59.8 to 62.9 degrees, a spread of 3.1 degrees. That grid holds the all-zero states below 0.8 V, which no conversion reaches, and at a reached state the spread is larger (datasheet, 'Results'). Reset-stability row: 47.3 degrees worst at fast_hot (limit 45). Zero-placement row: 1.12 to 1.28 gm1/Cc (all on the extracted core of the cascoded op-amp, clean-clone CI run of commit bbcf315).
+     - Phase-margin rows: each corner's lowest margin over all-one and all-zero weights at out = 0.32, 0.56 and 0.8 V lies within 59.8 to 62.9 degrees, a spread of 3.1 degrees. That grid holds the all-zero states below 0.8 V, which no conversion reaches, and over the states that conversions reach the spread is larger (datasheet, 'Results'). Reset-stability row: 47.3 degrees worst at fast_hot (limit 45). Zero-placement row: 1.12 to 1.28 gm1/Cc (all on the extracted core of the cascoded op-amp, clean-clone CI run of commit bbcf315).
    * - 4
      - In test mode the latch was strobed while out was already moving back to the reset level.
      - serious

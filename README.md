@@ -58,7 +58,7 @@ The figures below come from the sign-off runs of 2026-12-26 (`signoff run` on ea
 | Routing and antenna violations of the sequencer | 0 | 0 | | logic |
 | Sequencer setup and hold slack, 5 % derate | at least 0 | 24.452 and 0.119 ns | slow and fast | logic |
 
-The phase-margin spread is the difference between the largest and the smallest of the five corners' lowest margins, each the least over all-one and all-zero weights at out = 0.32, 0.56 and 0.8 V. A conversion with every weight zero leaves out at 0.8 V, so the all-zero states at 0.32 and 0.56 V are never reached in use, and at four corners the lowest margin lies at one of them. The figure is therefore not how far the margin of one operating state moves over the corners: at a state that conversions reach, that spread is larger.
+The phase-margin spread is the difference between the largest and the smallest of the five corners' lowest margins, each the least over all-one and all-zero weights at out = 0.32, 0.56 and 0.8 V. A conversion with every weight zero leaves out at 0.8 V, so the all-zero states at 0.32 and 0.56 V are never reached in use, and at every corner but fast_hot the lowest margin lies at all-zero weights and 0.56 V. The figure is therefore not how far the margin of one operating state moves over the corners. Over the four states that conversions reach (all-one weights at the three levels and all-zero weights at 0.8 V), the corners' lowest margins lie between 59.9 deg (fast_hot) and 68.0 deg (slow_cold), a spread of 8.1 deg, which is within the specification's 12 deg but not its stretch target of 8 deg, and one such state alone spreads by 3.1 to 8.6 deg over the corners, most at all-one weights and 0.32 V (the loopgain bench's margin at each weight and level in the sign-off run of the clean-clone CI run of commit 24a7383 on 2026-12-26, extracted; its spread figure was 3.1 deg, as above).
 
 Every accuracy figure includes the first conversion after the simulator's operating point. The offset is judged at zero rows after a zero and after a full-scale conversion, at 0, 27 and 85 C, and the worse counts. At 0 and 85 C the column runs at the chosen code. At 27 C the figure after trim is computed, not simulated: it is the untrimmed output moved by the chosen code times the ladder step measured in the same run. A run at the chosen code and 27 C on seeds 1 to 3 at typical agreed with it within 4.4 uV after either history (run of 2026-12-26 with the extracted core and schematic rows). The INL takes the counts in a fixed shuffle, each after one at least five counts away and with the previous count off any line in the count, against the line through counts 0 and 16. Before trim the offset is the integrator's own, -0.18 mV at typical with nominal devices (switch_charge in the model bench of the same sign-off run, extracted).
 
