@@ -339,7 +339,7 @@ The figures below come from the sign-off run of the clean-clone CI run of 2026-1
      - fast
      - logic, stock flow
 
-The phase-margin spread is the difference between the largest and the smallest of the five corners' lowest margins, each the least over all-one and all-zero weights at out = 0.32, 0.56 and 0.8 V. A conversion with every weight zero leaves out at 0.8 V, so the all-zero states at 0.32 and 0.56 V are never reached in use, and at every corner but fast_hot the lowest margin lies at all-zero weights and 0.56 V. The figure is therefore not how far the margin of one operating state moves over the corners. Over the four states that conversions reach (all-one weights at the three levels and all-zero weights at 0.8 V), the corners' lowest margins lie between 59.9 deg (fast_hot) and 68.0 deg (slow_cold), a spread of 8.1 deg, which is within the specification's 12 deg but not its stretch target of 8 deg, and one such state alone spreads by 3.1 to 8.6 deg over the corners, most at all-one weights and 0.32 V (the loopgain bench's margin at each weight and level in the sign-off run of the clean-clone CI run of commit 24a7383 on 2026-12-26, extracted; its spread figure was 3.1 deg, as above).
+The phase-margin spread is the difference between the largest and the smallest of the five corners' lowest margins, each the least over all-one and all-zero weights at out = 0.32, 0.56 and 0.8 V. A conversion with every weight zero leaves out at 0.8 V, so the all-zero states at 0.32 and 0.56 V are never reached in use, and at every corner but fast_hot the lowest margin lies at all-zero weights and 0.56 V. The figure is therefore not how far the margin of one operating state moves over the corners. Over the four states that conversions reach (all-one weights at the three levels and all-zero weights at 0.8 V), the corners' lowest margins lie between 59.9 deg (fast_hot) and 68.0 deg (slow_cold). That spread of 8.1 deg is within the specification's 12 deg but not within its stretch target of 8 deg. One such state alone spreads by 3.1 to 8.6 deg over the corners, most at all-one weights and 0.32 V. These margins are the loopgain bench's at each weight and level in the sign-off run of the clean-clone CI run of commit 24a7383 on 2026-12-26 (extracted), whose spread figure was 3.1 deg as above.
 
 Every accuracy figure includes the first conversion after power-up. The offset is judged at zero rows after a zero and after a full-scale conversion at 0, 27 and 85 C, and the worse counts. At 27 C the trimmed figure is computed, not simulated: it is the untrimmed output moved by the chosen code times the ladder step that the same run measures on vtrim. At 0 and 85 C the column runs at the chosen code. A run of the column at the chosen code and 27 C on seeds 1 to 3 at typical agreed with the computed figure within 4.4 uV after either history (run of 2026-12-26 with the extracted core and schematic rows). Before trim the 16 seeds lie within 0.31 mV of zero, so fifteen keep code 16 and one takes code 17, and the trim leaves at most 0.23 mV at 27 C after a zero conversion. The output after a full-scale conversion sits 0.15 to 0.21 mV lower, the memory of the previous conversion, and from 27 to 85 C the offset moves by -0.03 to +0.06 mV, since the op-amp's gain of at least 67 dB leaves the finite-gain shift small (design notes, 'Offset drift to 85 C'). The INL takes the counts in the fixed shuffle 9, 4, 10, 16, 8, 3, 12, 1, 15, 0, 5, 13, 6, 11, 2, 14, 7, in which each follows one at least five counts away and the previous count does not follow the count along a line, so the end-point line cannot take the memory of the previous conversion for gain.
 

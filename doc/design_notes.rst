@@ -40,7 +40,7 @@ Solver tolerance
    Most benches now use reltol 3e-4 instead of 1e-4, which takes about a quarter off their simulation time: every whole-column bench where each plate is driven (inl, memory, settling, power, offset and the model's runs), the column bench, and the latch and column_slice benches, whose rows count decisions and cells in error. On the same decks 3e-4 moved the memory figure at typical from 0.165 to 0.170 mV, the INL at fast_hot from 0.032 to 0.029 mV, the settling time at fast_hot from 24.39 to 24.65 ns and the latch's offset sigma at 0.32 V and slow_cold from 1.613 to 1.621 mV, and it changed no decision and no cell state (runs of 2026-12-25 and 2026-12-26, extracted core where the op-amp is in the bench). Where half the plates float (the column bench after its checkerboard write) it moved one output at fast_hot by 0.27 mV, far inside the 15 mV limit. column_random uses 2e-4, because at 3e-4 every one of its runs stopped with a time step too small during its first weight write (clean-clone CI run of 2026-12-26); at 2e-4 its worst error at typical moved from 0.956 to 0.942 mV. The loop benches keep 1e-4 and now sweep 100 kHz to 3 GHz at 20 points a decade, which moved the phase margins of the five corners by at most 0.03 degree. latch_trip takes 0.2 ns steps instead of 50 ps, strobes at 5 ns instead of 20 ns and brackets plus and minus 16 mV in nine halvings, the same 62.5 uV resolution as before; its sigmas at slow_cold with 16 seeds did not change. latch_window and column_slice take 1 ns steps instead of 0.2 ns; at fs_hot with 16 seeds no decision or cell state changed and the cells' write times moved by at most 0.01 ns (runs of 2026-12-26). The whole-column benches keep the 0.5 ns time step, because a 2 ns largest step moved the memory figure at fast_hot from 0.26 to 0.07 mV.
 
 Sign-off run time
-   A clean-clone CI run must stay within 2.5 CPU-hours, since a later machine may have only 2 cores. The clean-clone CI run of 2026-12-26 on commit 262be39 (8 cores), the first with the row and Cf drawn and extracted in every bench, took 879 s of wall time and 6176 CPU-seconds as bash's `times` printed them at the end of .ci/run, and the runs of commits 1e9ecc0 and a6ba723, with the same benches and no timing wrapper, 957 s and 6549 CPU-seconds, and 1018 s and 7073 CPU-seconds. The run of commit b9151a1, whose row had 32 transistors where the schematic has 20 because its 8u and 2u devices were drawn in 1u fingers, took 1171 s and 8177 CPU-seconds, and the last run with schematic rows and Cf (commit 16576ac) 825 s and 5825 CPU-seconds. Earlier clean-clone runs took 4983 CPU-seconds (commit 05160ff, before the block benches of the model and the cascoded op-amp), 8307 (d71ea07) and 9638 (bbad3d9, on another machine), so the same decks have cost up to twice as much from one run to another. The shares below were logged in the 262be39 run by a wrapper around ngspice that recorded each run's user and system time, 5796 CPU-seconds in all; the remaining 380 s of that run are the flow, the Verilator and Icarus builds, KLayout, Magic, Netgen, xschem and the tests. The whole-column benches cost about 10 CPU-seconds a simulated 100 ns period, so their periods are counted: memory 8 a corner, inl 17, column 15.3, offset 9 a seed (3 at 27 C, and 3 at each of 0 and 85 C), the model's record 17 a corner, column_random 8 a pattern set, settling 2 and power 1. The configurations of the row and Cf add about 35 CPU-seconds (row_charge at five corners, feedback_cap's ac points and the summing node's couplings read from the netlists), and their DRC, LVS and extraction take seconds.
+   A clean-clone CI run must stay within 2.5 CPU-hours, since a later machine may have only 2 cores. The clean-clone CI run of 2026-12-26 on commit 262be39 (8 cores), the first with the row and Cf drawn and extracted in every bench, took 879 s of wall time and 6176 CPU-seconds as bash's `times` printed them at the end of .ci/run, and the runs of commits 1e9ecc0 and a6ba723, with the same benches and no timing wrapper, 957 s and 6549 CPU-seconds, and 1018 s and 7073 CPU-seconds. The run of commit b9151a1, whose row had 32 transistors where the schematic has 20 because its 8u and 2u devices were drawn in 1u fingers, took 1171 s and 8177 CPU-seconds, and the last run with schematic rows and Cf (commit 16576ac) 825 s and 5825 CPU-seconds. Earlier clean-clone runs took 4983 CPU-seconds (commit 05160ff, before the block benches of the model and the cascoded op-amp), 8307 (d71ea07) and 9638 (bbad3d9, on another machine), so the same decks have cost up to twice as much from one run to another. The clean-clone CI runs of commits 24a7383 and 0eadb36 on another 8-core machine, with the benches of 262be39, took 8687 CPU-seconds (with a make column run beside it for part of the run) and 9595 CPU-seconds alone (1364 s of wall time), which is 7 % over the 2.5 CPU-hours. No bench was changed for it. The shares below were logged in the 262be39 run by a wrapper around ngspice that recorded each run's user and system time, 5796 CPU-seconds in all; the remaining 380 s of that run are the flow, the Verilator and Icarus builds, KLayout, Magic, Netgen, xschem and the tests. The whole-column benches cost about 10 CPU-seconds a simulated 100 ns period, so their periods are counted: memory 8 a corner, inl 17, column 15.3, offset 9 a seed (3 at 27 C, and 3 at each of 0 and 85 C), the model's record 17 a corner, column_random 8 a pattern set, settling 2 and power 1. The configurations of the row and Cf add about 35 CPU-seconds (row_charge at five corners, feedback_cap's ac points and the summing node's couplings read from the netlists), and their DRC, LVS and extraction take seconds.
 
    .. list-table::
       :header-rows: 1

@@ -58,7 +58,7 @@ The figures below come from the sign-off runs of 2026-12-26 (`signoff run` on ea
 | Routing and antenna violations of the sequencer | 0 | 0 | | logic |
 | Sequencer setup and hold slack, 5 % derate | at least 0 | 24.452 and 0.119 ns | slow and fast | logic |
 
-The phase-margin spread is the difference between the largest and the smallest of the five corners' lowest margins, each the least over all-one and all-zero weights at out = 0.32, 0.56 and 0.8 V. A conversion with every weight zero leaves out at 0.8 V, so the all-zero states at 0.32 and 0.56 V are never reached in use, and at every corner but fast_hot the lowest margin lies at all-zero weights and 0.56 V. The figure is therefore not how far the margin of one operating state moves over the corners. Over the four states that conversions reach (all-one weights at the three levels and all-zero weights at 0.8 V), the corners' lowest margins lie between 59.9 deg (fast_hot) and 68.0 deg (slow_cold), a spread of 8.1 deg, which is within the specification's 12 deg but not its stretch target of 8 deg, and one such state alone spreads by 3.1 to 8.6 deg over the corners, most at all-one weights and 0.32 V (the loopgain bench's margin at each weight and level in the sign-off run of the clean-clone CI run of commit 24a7383 on 2026-12-26, extracted; its spread figure was 3.1 deg, as above).
+The phase-margin spread is the difference between the largest and the smallest of the five corners' lowest margins, each the least over all-one and all-zero weights at out = 0.32, 0.56 and 0.8 V. A conversion with every weight zero leaves out at 0.8 V, so the all-zero states at 0.32 and 0.56 V are never reached in use, and at every corner but fast_hot the lowest margin lies at all-zero weights and 0.56 V. The figure is therefore not how far the margin of one operating state moves over the corners. Over the four states that conversions reach (all-one weights at the three levels and all-zero weights at 0.8 V), the corners' lowest margins lie between 59.9 deg (fast_hot) and 68.0 deg (slow_cold). That spread of 8.1 deg is within the specification's 12 deg but not within its stretch target of 8 deg. One such state alone spreads by 3.1 to 8.6 deg over the corners, most at all-one weights and 0.32 V. These margins are the loopgain bench's at each weight and level in the sign-off run of the clean-clone CI run of commit 24a7383 on 2026-12-26 (extracted), whose spread figure was 3.1 deg as above.
 
 Every accuracy figure includes the first conversion after the simulator's operating point. The offset is judged at zero rows after a zero and after a full-scale conversion, at 0, 27 and 85 C, and the worse counts. At 0 and 85 C the column runs at the chosen code. At 27 C the figure after trim is computed, not simulated: it is the untrimmed output moved by the chosen code times the ladder step measured in the same run. A run at the chosen code and 27 C on seeds 1 to 3 at typical agreed with it within 4.4 uV after either history (run of 2026-12-26 with the extracted core and schematic rows). The INL takes the counts in a fixed shuffle, each after one at least five counts away and with the previous count off any line in the count, against the line through counts 0 and 16. Before trim the offset is the integrator's own, -0.18 mV at typical with nominal devices (switch_charge in the model bench of the same sign-off run, extracted).
 
@@ -117,7 +117,7 @@ By design the trim reaches -8.0 mV at code 0 and +7.5 mV at code 31 in nominal s
 
 The verdict of the column's run is SIGNOFF PASS. signoff/pending holds one row, the multi-column macro that shares the replica bias, which is not built yet. The four planted faults are caught: the short S_cmp nmos by the phase margin at slow_cold, one row wired to its neighbour's input by the model agreement at typical (with every block parameter unchanged), the sequencer expecting the wrong value against the low threshold by its bench, and the moved drain of the input pair by LVS of the drawn core.
 
-The whole CI run (`.ci/run`, a clean clone of commit 262be39 beside the shared documents, with an empty HOME, on 8 cores on 2026-12-26, with a wrapper around ngspice on the PATH that logged each run's CPU time) took 14 min 39 s (879 s) of wall time and 6176 CPU-seconds (1.72 CPU-hours: 6115.0 s user and 61.5 s system of its children, as bash's `times` at the end of .ci/run printed them), against a budget of 2.5 CPU-hours (9,000 CPU-seconds) for a machine with 2 cores. Its verdicts were SIGNOFF PASS on all four configurations, with the lock compared. The clean-clone CI runs of commits 1e9ecc0 (documents and comments changed after it) and a6ba723 (the row's script tidied, its layout unchanged shape for shape), run the same way but without the wrapper, gave the same figures and took 957 s and 6549 CPU-seconds (6486.4 s user and 62.7 s system), and 1018 s and 7073 CPU-seconds (7005.4 s user and 67.3 s system), the latter the largest of the three and 21 % under the budget. The run of commit b9151a1 before it, whose row was drawn with 32 transistors for the schematic's 20, took 1171 s and 8177 CPU-seconds with figures within 0.03 mV, 0.5 deg and 0.16 ns of these, and the last run with schematic rows and Cf (commit 16576ac) took 825 s and 5825 CPU-seconds. Earlier clean-clone runs of one set of benches took from 4983 to 9638 CPU-seconds on two machines, so the budget is kept with that spread in mind. Each bench's share is in doc/design_notes.rst ('Sign-off run time').
+The whole CI run (`.ci/run`, a clean clone of commit 262be39 beside the shared documents, with an empty HOME, on 8 cores on 2026-12-26, with a wrapper around ngspice on the PATH that logged each run's CPU time) took 14 min 39 s (879 s) of wall time and 6176 CPU-seconds (1.72 CPU-hours: 6115.0 s user and 61.5 s system of its children, as bash's `times` at the end of .ci/run printed them), against a budget of 2.5 CPU-hours (9,000 CPU-seconds) for a machine with 2 cores. Its verdicts were SIGNOFF PASS on all four configurations, with the lock compared. The clean-clone CI runs of commits 1e9ecc0 (documents and comments changed after it) and a6ba723 (the row's script tidied, its layout unchanged shape for shape), run the same way but without the wrapper, gave the same figures and took 957 s and 6549 CPU-seconds (6486.4 s user and 62.7 s system), and 1018 s and 7073 CPU-seconds (7005.4 s user and 67.3 s system), the latter the largest of the three and 21 % under the budget. The run of commit b9151a1 before it, whose row was drawn with 32 transistors for the schematic's 20, took 1171 s and 8177 CPU-seconds with figures within 0.03 mV, 0.5 deg and 0.16 ns of these, and the last run with schematic rows and Cf (commit 16576ac) took 825 s and 5825 CPU-seconds. Earlier clean-clone runs of one set of benches took from 4983 to 9638 CPU-seconds on two machines, so the budget is kept with that spread in mind. The clean-clone CI runs of commits 24a7383 (documents changed) and 0eadb36 (the layouts made a prerequisite of every bench target), run the same way on 2026-12-26 on another 8-core machine with the same benches, gave every figure above again but took 1283 s and 8687 CPU-seconds (8600.3 s user and 86.4 s system, with a single column run of make column beside it for part of the run) and 1364 s and 9595 CPU-seconds (9504.5 s user and 90.5 s system, alone on the machine). The latter is 7 % over the 9,000 CPU-second budget. On 2 cores it would take about 80 minutes, within CI's 120. No bench was shortened for it. Each bench's share is in doc/design_notes.rst ('Sign-off run time').
 
 ## Getting started
 
