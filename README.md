@@ -117,7 +117,7 @@ By design the trim reaches -8.0 mV at code 0 and +7.5 mV at code 31 in nominal s
 
 The verdict of the column's run is SIGNOFF PASS. signoff/pending holds one row, the multi-column macro that shares the replica bias, which is not built yet. The four planted faults are caught: the short S_cmp nmos by the phase margin at slow_cold, one row wired to its neighbour's input by the model agreement at typical (with every block parameter unchanged), the sequencer expecting the wrong value against the low threshold by its bench, and the moved drain of the input pair by LVS of the drawn core.
 
-The whole CI run (`.ci/run`, a clean clone of commit 262be39 beside the shared documents, with an empty HOME, on 8 cores on 2026-12-26, with a wrapper around ngspice on the PATH that logged each run's CPU time) took 14 min 39 s (879 s) of wall time and 6176 CPU-seconds (1.72 CPU-hours: 6115.0 s user and 61.5 s system of its children, as bash's `times` at the end of .ci/run printed them), against a budget of 2.5 CPU-hours (9,000 CPU-seconds) for a machine with 2 cores. Its verdicts were SIGNOFF PASS on all four configurations, with the lock compared. The clean-clone CI runs of commits 1e9ecc0 (documents and comments changed after it) and a6ba723 (the row's script tidied, its layout unchanged shape for shape), run the same way but without the wrapper, gave the same figures and took 957 s and 6549 CPU-seconds (6486.4 s user and 62.7 s system), and 1018 s and 7073 CPU-seconds (7005.4 s user and 67.3 s system), the latter the largest of the three and 21 % under the budget. The run of commit b9151a1 before it, whose row was drawn with 32 transistors for the schematic's 20, took 1171 s and 8177 CPU-seconds with figures within 0.03 mV, 0.5 deg and 0.16 ns of these, and the last run with schematic rows and Cf (commit 16576ac) took 825 s and 5825 CPU-seconds. Earlier clean-clone runs of one set of benches took from 4983 to 9638 CPU-seconds on two machines, so the budget is kept with that spread in mind. The clean-clone CI runs of commits 24a7383 (documents changed) and 0eadb36 (the layouts made a prerequisite of every bench target), run the same way on 2026-12-26 on another 8-core machine with the same benches, gave every figure above again but took 1283 s and 8687 CPU-seconds (8600.3 s user and 86.4 s system, with a single column run of make column beside it for part of the run) and 1364 s and 9595 CPU-seconds (9504.5 s user and 90.5 s system, alone on the machine). The latter is 7 % over the 9,000 CPU-second budget. On 2 cores it would take about 80 minutes, within CI's 120. No bench was shortened for it. Each bench's share is in doc/design_notes.rst ('Sign-off run time').
+The whole CI run (`.ci/run`, a clean clone of commit 262be39 beside the shared documents, with an empty HOME, on 8 cores on 2026-12-26, with a wrapper around ngspice on the PATH that logged each run's CPU time) took 14 min 39 s (879 s) of wall time and 6176 CPU-seconds (1.72 CPU-hours: 6115.0 s user and 61.5 s system of its children, as bash's `times` at the end of .ci/run printed them), against a budget of 2.5 CPU-hours (9,000 CPU-seconds) for a machine with 2 cores. Its verdicts were SIGNOFF PASS on all four configurations, with the lock compared. The clean-clone CI runs of commits 1e9ecc0 (documents and comments changed after it) and a6ba723 (the row's script tidied, its layout unchanged shape for shape), run the same way but without the wrapper, gave the same figures and took 957 s and 6549 CPU-seconds (6486.4 s user and 62.7 s system), and 1018 s and 7073 CPU-seconds (7005.4 s user and 67.3 s system), the latter the largest of the three and 21 % under the budget. The run of commit b9151a1 before it, whose row was drawn with 32 transistors for the schematic's 20, took 1171 s and 8177 CPU-seconds with figures within 0.03 mV, 0.5 deg and 0.16 ns of these, and the last run with schematic rows and Cf (commit 16576ac) took 825 s and 5825 CPU-seconds. Earlier clean-clone runs of one set of benches took from 4983 to 9638 CPU-seconds on two machines, so the budget is kept with that spread in mind. The clean-clone CI runs of commits 24a7383 (documents changed) and 0eadb36 (the layouts made a prerequisite of every bench target), run the same way on 2026-12-26 on another 8-core machine with the same benches, gave every figure above again but took 1283 s and 8687 CPU-seconds (8600.3 s user and 86.4 s system, with a single column run of make column beside it for part of the run) and 1364 s and 9595 CPU-seconds (9504.5 s user and 90.5 s system, alone on the machine). The latter is 7 % over the 9,000 CPU-second budget. On 2 cores it would take at least 80 minutes, against CI's limit of 120. No bench was shortened for it. Each bench's share is in doc/design_notes.rst ('Sign-off run time').
 
 ## Getting started
 
